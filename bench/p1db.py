@@ -1,0 +1,45 @@
+"""Narrow-mode input 1 dB compression at the centre frequency, trimmed code."""
+
+import sys
+
+import numpy as np
+
+from danaif import measure
+from danaif.filterbench import Setup, centre, circuit, trimmed_code
+
+POWERS = [-60, -50, -45, -42, -39, -36, -33, -30, -27, -24, -21, -18, -15, -12]
+SETTLE = 100e-9
+WINDOW = 60e-9
+
+
+def gain(setup, code, f0, dbm):
+    amplitude = measure.dbm_to_vpeak(dbm)
+    source = (f"Vsp sp vss sin(0 {amplitude / 2:.6g} {f0:.6g})\n"
+              f"Vsn sn vss sin(0 {-amplitude / 2:.6g} {f0:.6g})")
+    stop = SETTLE + WINDOW
+    control = f"""
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 10p {stop:g} 0 10p
+wrdata tone.dat v(outp)-v(outn)
+.endc
+.end
+"""
+    setup.run(circuit(setup, code, True, source=source) + control, "p1db")
+    time, (vout,) = measure.read_wrdata(setup.workdir / "tone.dat", 1)
+    return measure.gain_db(measure.tone_amplitude(time, vout, f0, SETTLE, stop), amplitude)
+
+
+def main():
+    setup = Setup.pick()
+    code, _ = trimmed_code(setup)
+    f0 = centre(setup, code)
+    gains = np.array([gain(setup, code, f0, dbm) for dbm in POWERS])
+    print(f"trim_code = {code}")
+    print(f"input_dbm = {measure.compression_point(np.array(POWERS, float), gains):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

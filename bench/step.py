@@ -1,0 +1,45 @@
+"""Narrow-mode step response at the trimmed code and both end codes."""
+
+import sys
+
+from danaif import measure
+from danaif.filterbench import Setup, circuit, trimmed_code
+
+EDGE = 20e-9
+RISE = 100e-12
+STEP = 20e-3
+
+
+def decay(setup, code):
+    half = STEP / 2
+    source = "\n".join([
+        f"Vsp sp vss pwl(0 0 {EDGE:g} 0 {EDGE + RISE:g} {half:g})",
+        f"Vsn sn vss pwl(0 0 {EDGE:g} 0 {EDGE + RISE:g} {-half:g})",
+    ])
+    stop = EDGE + 66e-9
+    control = f"""
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 5p {stop:g} 0 5p
+wrdata step.dat v(outp)-v(outn)
+.endc
+.end
+"""
+    setup.run(circuit(setup, code, True, source=source) + control, f"step{code}_")
+    time, (vout,) = measure.read_wrdata(setup.workdir / "step.dat", 1)
+    return measure.decay(time, vout, EDGE)
+
+
+def main():
+    setup = Setup.pick()
+    code, _ = trimmed_code(setup)
+    print(f"trim_code = {code}")
+    print(f"decay_trim = {decay(setup, code):.5f}")
+    print(f"decay_code0 = {decay(setup, 0):.5f}")
+    print(f"decay_code31 = {decay(setup, 31):.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

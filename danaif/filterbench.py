@@ -1,0 +1,124 @@
+"""The whole filter under the specification's bench set-up, as ngspice decks."""
+
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from danaif import kit, spice
+from danaif.trim import bits
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ["danaif_bias", "danaif_gm_in", "danaif_ai", "danaif_nr", "danaif_cmfb", "danaif_buf"]
+LEVELS = ["danaif_core", "danaif"]
+
+
+@dataclass
+class Setup:
+    """Where the models, netlist and run folder come from, and the corner's supply."""
+
+    header: Path
+    netlist: Path
+    workdir: Path
+    vdd: float
+    corner: str
+    seed: str = ""
+    counter: dict = field(default_factory=dict)
+
+    @classmethod
+    def from_env(cls):
+        """Under signoff: every SIGNOFF_ variable must be there."""
+        need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+        missing = [name for name in need if not os.environ.get(name)]
+        if missing:
+            raise RuntimeError(f"not run by signoff: {', '.join(missing)} unset")
+        return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                   Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+                   os.environ["SIGNOFF_CORNER"], os.environ.get("SIGNOFF_SEED", ""))
+
+    @classmethod
+    def local(cls, corner, workdir, mismatch=False, seed=1):
+        """Outside signoff: the kit header and the leaf netlists from spice/."""
+        workdir = Path(workdir)
+        workdir.mkdir(parents=True, exist_ok=True)
+        header = workdir / "header.spice"
+        header.write_text(kit.corner_header(corner, mismatch=mismatch, seed=seed))
+        netlist = workdir / "cells.spice"
+        netlist.write_text("".join((ROOT / "spice" / f"{leaf}.spice").read_text() for leaf in LEAVES))
+        return cls(header, netlist, workdir, kit.CORNERS[corner][1], corner, str(seed) if mismatch else "")
+
+    @classmethod
+    def pick(cls, corner="tt", workdir="build/local"):
+        if os.environ.get("SIGNOFF_DIR"):
+            return cls.from_env()
+        return cls.local(corner, Path(workdir) / corner)
+
+    def run(self, deck, name):
+        count = self.counter.get(name, 0)
+        self.counter[name] = count + 1
+        return spice.run(deck, self.workdir, name=f"{name}{count}" if count else name)
+
+
+def circuit(setup, code, narrow, vdd=None, source="", save="", options="", supply=""):
+    """Title, models, the filter with its bench set-up, and a placeholder for the analysis."""
+    vdd = setup.vdd if vdd is None else vdd
+    includes = "\n".join(f".include {ROOT / 'spice' / level}.spice" for level in LEVELS)
+    pins = "\n".join(f"R{name} {'vdd' if level else 'vss'} {name} 1k"
+                      for name, level in [*bits(code).items(), ("narrow", int(narrow))])
+    source = source or "Vsp sp vss dc 0 ac 0.5\nVsn sn vss dc 0 ac -0.5"
+    return f"""danaif bench, code {code}, {'narrow' if narrow else 'wide'} mode, vdd {vdd}
+.include {setup.header}
+.include {setup.netlist}
+{includes}
+.option {options or 'reltol=1e-4'}
+
+* supply and reference
+Vss vss 0 0
+Vdd vdd vss {supply or vdd}
+Vidd vdd vdd_pin 0
+Iref vdd iref 20u
+Rref vdd iref 10meg
+
+* trim and mode pins through 1 kohm
+{pins}
+
+* 100 ohm differential source
+{source}
+Rsp sp inp 50
+Rsn sn inn 50
+
+Xdut inp inn outp outn narrow trim4 trim3 trim2 trim1 trim0 iref vdd_pin vss danaif
+Clp outp vss 0.5p
+Cln outn vss 0.5p
+{save}
+"""
+
+
+def ac_response(setup, code, narrow, vdd=None, start=100e6, stop=1e9, points=200):
+    """Differential gain v(outp,outn) over the source's open-circuit voltage."""
+    from danaif import measure
+
+    control = f"""
+.control
+set num_threads=1
+ac dec {points} {start:g} {stop:g}
+wrdata ac.dat v(outp)-v(outn)
+.endc
+.end
+"""
+    setup.run(circuit(setup, code, narrow, vdd) + control, "ac")
+    freq, (response,) = measure.read_wrdata(setup.workdir / "ac.dat", 1, complex=True)
+    return freq, response
+
+
+def centre(setup, code, vdd=None):
+    from danaif import measure
+
+    freq, response = ac_response(setup, code, True, vdd)
+    return measure.peak(freq, response)[0]
+
+
+def trimmed_code(setup):
+    """The code whose narrow-mode centre lies closest to 401.5 MHz, searched on this very netlist."""
+    from danaif import trim
+
+    return trim.find_code(lambda code: centre(setup, code), target=401.5e6)

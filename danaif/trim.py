@@ -1,0 +1,75 @@
+"""Frequency trim: the code whose narrow-mode centre frequency lies closest to 401.5 MHz."""
+
+import math
+import numbers
+
+TARGET = 401.5e6
+CODES = 32
+BITS = ("trim4", "trim3", "trim2", "trim1", "trim0")
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def bits(code):
+    """Trim pins for a code, trim4 being the MSB."""
+    if isinstance(code, bool) or not isinstance(code, numbers.Integral):
+        raise ValueError(f"trim code must be an integer, got {code!r}")
+    code = int(code)
+    if not 0 <= code < 2 ** len(BITS):
+        raise ValueError(f"trim code {code} is outside 0..{2 ** len(BITS) - 1}")
+    width = len(BITS)
+    return {name: (code >> (width - 1 - position)) & 1 for position, name in enumerate(BITS)}
+
+
+def find_code(f0_of_code, target=TARGET, codes=CODES):
+    """Trimmed (code, f0): bisection on a centre frequency that rises with the code.
+
+    Every code is simulated at most once, which takes at most seven runs for 32 codes. On
+    a tie between the two codes around the target we keep the lower one.
+    """
+    if isinstance(codes, bool) or not isinstance(codes, numbers.Integral) or codes < 1:
+        raise ValueError(f"codes must be a positive integer, got {codes!r}")
+    target = float(target)
+    if not math.isfinite(target) or target <= 0:
+        raise ValueError(f"target must be a positive frequency, got {target}")
+    evaluated = {}
+
+    def f0(code):
+        if code not in evaluated:
+            value = float(f0_of_code(code))
+            if not math.isfinite(value) or value <= 0:
+                raise TrimError(f"code {code} gave centre frequency {value}")
+            evaluated[code] = value
+            check_rising()
+        return evaluated[code]
+
+    # A trim DAC that runs backwards must stop the flow rather than be guessed around
+    def check_rising():
+        ordered = sorted(evaluated.items())
+        for (low_code, low_f0), (high_code, high_f0) in zip(ordered, ordered[1:]):
+            if low_f0 > high_f0:
+                raise TrimError(f"f0 does not rise with the code: code {low_code} gives "
+                                f"{low_f0 / 1e6:.4f} MHz, code {high_code} gives {high_f0 / 1e6:.4f} MHz")
+
+    # Ends of the range, both run so that a reversed trim is caught even when the target lies outside
+    low, high = 0, codes - 1
+    f0(low)
+    f0(high)
+    if f0(low) >= target:
+        return low, f0(low)
+    if f0(high) < target:
+        return high, f0(high)
+
+    # First code at or above the target
+    while high - low > 1:
+        middle = (low + high) // 2
+        if f0(middle) >= target:
+            high = middle
+        else:
+            low = middle
+
+    if target - f0(low) <= f0(high) - target:
+        return low, f0(low)
+    return high, f0(high)
