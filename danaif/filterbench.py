@@ -38,7 +38,7 @@ class Setup:
     @classmethod
     def local(cls, corner, workdir, mismatch=False, seed=1):
         """Outside signoff: the kit header and the leaf netlists from spice/."""
-        workdir = Path(workdir)
+        workdir = Path(workdir).resolve()
         workdir.mkdir(parents=True, exist_ok=True)
         header = workdir / "header.spice"
         header.write_text(kit.corner_header(corner, mismatch=mismatch, seed=seed))
@@ -58,10 +58,11 @@ class Setup:
         return spice.run(deck, self.workdir, name=f"{name}{count}" if count else name)
 
 
-def circuit(setup, code, narrow, vdd=None, source="", save="", options="", supply=""):
+def circuit(setup, code, narrow, vdd=None, source="", save="", options="", supply="", levels=None):
     """Title, models, the filter with its bench set-up, and a placeholder for the analysis."""
     vdd = setup.vdd if vdd is None else vdd
-    includes = "\n".join(f".include {ROOT / 'spice' / level}.spice" for level in LEVELS)
+    levels = levels or [ROOT / "spice" / f"{level}.spice" for level in LEVELS]
+    includes = "\n".join(f".include {path}" for path in levels)
     pins = "\n".join(f"R{name} {'vdd' if level else 'vss'} {name} 1k"
                       for name, level in [*bits(code).items(), ("narrow", int(narrow))])
     source = source or "Vsp sp vss dc 0 ac 0.5\nVsn sn vss dc 0 ac -0.5"

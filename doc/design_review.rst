@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading it against the specification, and again
+after the first transistor-level cut. Each row keeps the failing case, its severity, the fix (or
+the reason for none) and what covers it now. "Not covered yet" means that no bench or run of the
+project shows the case today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The narrow bandwidth was budgeted as if all loss were the designed element. Output
+       conductances and sense resistors grow with the trimmed current (about twice as much as
+       w0 C from ff_cold to ss_hot), and with the negative resistor cancelling three quarters of
+       the loss, a 10 to 15% untracked share moves the narrow bandwidth out of 20 to 40 MHz.
+     - Blocks bw_narrow
+     - Every conductance at x and y is budgeted per side with its sign. Sense resistors are
+       260 kohm. The loss element runs at 3.5 times the gyrator's density, so its gm falls
+       against w0 C where the trimmed current is high and cancels the rise of the output
+       conductances (doc/failures.md).
+     - Rows bw_narrow and bw_narrow_mismatch at five corners; ``make qbudget``
+   * - DR2
+     - Negative conductances (buffer input, excess phase of the pairs, residual x-y coupling)
+       were counted as loss or left out. One degree of excess phase is about -88 uS.
+     - Risks bw_narrow, bw_wide
+     - Identical gyrator pairs, so that their Cgd couplings cancel. G_nr and the loss element
+       were set from the simulated admittance of the whole core with gm_in and the buffers
+       attached. The remainder in ``make qbudget`` holds the negative terms with their sign.
+     - ``make qbudget``; rows bw_narrow, bw_wide
+   * - DR3
+     - A common-mode loop with the node pair as its dominant pole corrects too little, so a mode
+       change or a trim step moves the common mode by hundreds of mV. A PMOS-input amplifier
+       cannot work at a 1.1 V input from 1.62 V.
+     - Blocks startup, cm_stability
+     - Fixed load copies from the trimmed current, with the NR share switched by ``narrow``. The
+       loop steers about 20% of the x load. NMOS-input amplifier with over 40 dB, its output the
+       dominant pole. The output drives the load gates through an NMOS into a PMOS diode,
+       because the load gates sit below the amplifier's output range at ss_cold.
+     - Rows startup and cm_stability, codes 0 and 31, both modes
+   * - DR4
+     - Wide-mode gain under 3 dB at ss_hot with gm_in on an untrimmed current and a follower
+       gain of 0.72.
+     - Blocks gain_wide
+     - gm_in on the trimmed current at the gyrator's density with gm_in = 0.9 gm, so the gain is
+       a device ratio.
+     - Row gain_wide at five corners
+   * - DR5
+     - The trim span and the tt code window did not fit the corner spread, and extraction
+       lowers every corner by about 3%.
+     - Blocks centre
+     - Multiplying trim with four geometric ranges and binary eighths, span set from the
+       measured law of f0 against current.
+     - Row centre at five corners; ``make trimsweep`` (schematic only, the core is not drawn yet)
+   * - DR6
+     - Mirror outputs in the trim path whose drains follow vdd push f0 by 2.4 to 4.8 MHz per
+       100 mV.
+     - Risks pushing
+     - Cascoded mirror outputs in the trim path.
+     - Row pushing at five corners
+   * - DR7
+     - Large tank swings compress the gyrator and detune the filter, so a strong in-band tone
+       costs selectivity.
+     - Risks function, p1db
+     - gm_in on the trimmed current keeps the swing flat over corners. The function bench uses
+       a -60 dBm wanted tone and a -40 dBm interferer at 300 MHz. Compression is a stretch row.
+     - Rows function_tt and function; stretch row p1db
+   * - DR8
+     - A phase margin taken at an L-C break drops the load-gate pole and reads near 90 degrees
+       for a loop with under 20.
+     - Risks cm_stability (false pass)
+     - Double injection (Middlebrook) at the amplifier output, the other loop closed, both
+       modes, codes 0 and 31. The loop is opened in a copy of the netlist, so the product holds
+       no test source.
+     - Row cm_stability (bench/cmfb.py)
+   * - DR9
+     - A symmetric start-up cannot show a differential fault, one sample at 3 us misses an
+       oscillation, and AC magnitude is the same for a tank with net negative loss.
+     - Risks startup, bw rows (false pass)
+     - A 1 mV, 1 ns differential kick during the ramp, the largest value over 2.9 to 3.0 us,
+       both node pairs. The bandwidth is reported as 0 where the phase rises through the centre.
+     - Row startup; tests of danaif.measure with an unstable tank (tests/test_measure.py)
+   * - DR10
+     - A common-mode reference made as iref times a poly resistor moves 15% with the resistor
+       corners and puts the tails in triode at ff_cold, code 31.
+     - Risks step_code31, cm_stability
+     - ``vcm_ref`` from a replica of the gyrator pair on a replica tail, on the trimmed current.
+     - Rows step_code31 and cm_stability; the crossing runs are not made yet
+   * - DR11
+     - A 3 us start-up run at a 5 ps step takes 600k points.
+     - Minor (CI time)
+     - 50 ps maximum step for start-up, 5 ps only in the tone and step windows.
+     - CI time printed by ``.ci/run``
+   * - R2-1
+     - At tt each side carries about 0.6 mA at x and 0.25 mA at y. Even with perfect loads the
+       untracked loss needs an NMOS gm/gds near 280 to stay under 40 uS, and it grows by half
+       again at ss_hot, so the planned fallback (a replica of the output conductance on the NR
+       tail) would always be needed, and it had no circuit or budget.
+     - Blocks bw_narrow
+     - The case held: the listed output conductances are about 150 uS per side at tt. We did
+       not build the replica. The dense loss element compensates the part of the untracked loss
+       that follows the current, and the simulated spread of the narrow bandwidth over the five
+       corners is 6 MHz (doc/failures.md). Cascoding the pairs was tried and made it worse.
+     - Rows bw_narrow and bw_narrow_mismatch; ``make qbudget``

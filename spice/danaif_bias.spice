@@ -1,0 +1,296 @@
+* DANAIF bias generator
+*
+* Trim ratios come from finger counts of 8 um fingers, mains and cascodes alike
+*   I0      = 10 uA * XMS3B/XMP3 * XMS4B/XMN4 = 10 uA * 9/16 * 0.9875 = 5.55 uA
+*   r - 1   = XMS3T/XMS3B = 4/9            (r = 1.444)
+*   r^2 - 1 = XMS4T/XMS4B = 13/12          (r = 1.443)
+*   s       = XMF0/XMFB = 1/18, with XMF1 = 2 s and XMF2 = 4 s
+* XMS4B and XMS4T use 7.9 um fingers against 8 um in XMN4, which pulls I0 down
+* 1.25 % so that the unit probe error splits evenly between cold and hot corners.
+* Matched groups stay on 8 um fingers, and copies of a core unit use exactly that
+* unit (W=4 or W=10, nf=1). The models step in current density between finger
+* widths and between nf = 1 and nf > 1 below about 7 um, by up to 10 %.
+*
+* Diffusion for nf fingers of width W/nf
+*   ad = as = 0.29*W*(nf+1)/(2*nf), pd = ps = (W/nf + 0.29)*(nf+1)
+
+.subckt danaif_bias iref trim4 trim3 trim2 trim1 trim0 narrow nbias nfix pbias pnr vcm_ref vdd vss
+
+* reference diode
+* about 0.24 V drop puts the cascode gate (iref) above the mirror gate
+XRREF iref ref_gate vss sky130_fd_pr__res_high_po W=0.35 L=11
+* nfix unit, 10 uA
+XMREF1 ref_d ref_gate vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nfix unit, 10 uA
+XMREF2 ref_d ref_gate vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1.25 uA/um, holds ref_d near 0.25 V
+XMREFC ref_gate iref ref_d vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=2
++ ad=3.48 as=3.48 pd=24.87 ps=24.87
+
+* nfix
+* 20 kohm and 0.8 pF, 16 ns filter
+XRFIX ref_gate nfix vss sky130_fd_pr__res_high_po W=0.35 L=20
+XCFIX nfix vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+
+* reference copy into p3
+* nfix unit, 10 uA
+XMRO ref_copy_d ref_gate vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* same density as XMREFC
+XMROC p3 iref ref_copy_d vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pcas stack
+* about 5 uA, left uncascoded because pcas sits near 0.15 V at ss_cold
+XMPCS pcas ref_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* long device sets 0.3 to 0.55 V across the PMOS mirror mains
+XMPGA pcas_stack pcas vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.1 uA/um like the pbias cascodes
+XMPGB pcas pcas pcas_stack vdd sky130_fd_pr__pfet_01v8 W=48 L=0.3 nf=6
++ ad=8.12 as=8.12 pd=58.03 ps=58.03
+* 0.2 pF, keeps pcas on vdd
+XCPC pcas vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+* p3 diode
+* 10 uA on 16 fingers, weak inversion keeps p3 above 0.49 V at ss_cold
+* 16 puts the tt trimmed code at 16
+XMP3 p3_d p3 vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=16
++ ad=19.72 as=19.72 pd=140.93 ps=140.93
+* cascode, same fingers as its main
+XMP3C p3 pcas p3_d vdd sky130_fd_pr__pfet_01v8 W=128 L=0.5 nf=16
++ ad=19.72 as=19.72 pd=140.93 ps=140.93
+
+* stage 3 into n4
+* 9 of 16 fingers, 5.6 uA
+XMS3B base3_d p3 vdd vdd sky130_fd_pr__pfet_01v8 W=72 L=1 nf=9
++ ad=11.6 as=11.6 pd=82.9 ps=82.9
+* cascode, fingers follow the main
+XMS3BC n4 pcas base3_d vdd sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=9
++ ad=11.6 as=11.6 pd=82.9 ps=82.9
+* r - 1 leg, 4 fingers
+XMS3T trim3_d trim3_g vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4
++ ad=5.8 as=5.8 pd=41.45 ps=41.45
+* cascode, fingers follow the main
+XMS3TC n4 pcas trim3_d vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4
++ ad=5.8 as=5.8 pd=41.45 ps=41.45
+* gate switch
+XMW3N trim3_g trim3 p3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pulls the leg off when trim3 is low
+XMW3P trim3_g trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* n4 diode
+* 6 to 8.7 uA on 12 fingers, 0.06 V Vdsat
+XMN4 n4_d n4 vss vss sky130_fd_pr__nfet_01v8 W=96 L=2 nf=12
++ ad=15.08 as=15.08 pd=107.8 ps=107.8
+* always-on switch, matches the leg switches
+XMN4S n4_s vdd n4_d vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 uA/um, holds the n4 mains near 0.25 V
+XMN4C n4 iref n4_s vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* stage 4 into p5
+* 12 fingers of 7.9 um, I0 trim
+XMS4B base4_d n4 vss vss sky130_fd_pr__nfet_01v8 W=94.8 L=2 nf=12
++ ad=14.89 as=14.89 pd=106.5 ps=106.5
+* always-on switch, matches XMW4T
+XMW4B base4_s vdd base4_d vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode at the density of XMN4C
+XMS4BC p5 iref base4_s vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* r^2 - 1 leg, 13 fingers of 7.9 um
+XMS4T trim4_d n4 vss vss sky130_fd_pr__nfet_01v8 W=102.7 L=2 nf=13
++ ad=16.04 as=16.04 pd=114.7 ps=114.7
+* trim4 switch, under 5 mV drop
+XMW4T trim4_s trim4 trim4_d vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode at the density of XMN4C
+XMS4TC p5 iref trim4_s vss sky130_fd_pr__nfet_01v8 W=8.67 L=1 nf=1
++ ad=2.514 as=2.514 pd=17.92 ps=17.92
+
+* p5 diode
+* 6 to 18 uA on 18 fingers
+XMP5 p5_d p5 vdd vdd sky130_fd_pr__pfet_01v8 W=144 L=1 nf=18
++ ad=22.04 as=22.04 pd=157.5 ps=157.5
+* cascode, fingers follow the main
+XMP5C p5 pcas p5_d vdd sky130_fd_pr__pfet_01v8 W=144 L=0.5 nf=18
++ ad=22.04 as=22.04 pd=157.5 ps=157.5
+
+* ncas stack
+* 4 of 18 fingers, follows I_u without the fine bits
+XMNCF ncas_feed_d p5 vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4
++ ad=5.8 as=5.8 pd=41.45 ps=41.45
+* cascode, fingers follow the main
+XMNCFC ncas pcas ncas_feed_d vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4
++ ad=5.8 as=5.8 pd=41.45 ps=41.45
+* same density as the nu cascodes
+XMNGD ncas ncas ncas_stack vss sky130_fd_pr__nfet_01v8 W=3.56 L=0.5 nf=1
++ ad=1.032 as=1.032 pd=7.7 ps=7.7
+* long device in triode puts the nu mains near 0.15 V
+XMNGT ncas_stack ncas vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=1.5 nf=1
++ ad=0.377 as=0.377 pd=3.18 ps=3.18
+* 0.2 pF
+XCNC ncas vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+* fine stage into nu
+* 18 fingers, 1:1 with XMP5
+XMFB fine_d p5 vdd vdd sky130_fd_pr__pfet_01v8 W=144 L=1 nf=18
++ ad=22.04 as=22.04 pd=157.5 ps=157.5
+* cascode, fingers follow the main
+XMFBC nu pcas fine_d vdd sky130_fd_pr__pfet_01v8 W=144 L=0.5 nf=18
++ ad=22.04 as=22.04 pd=157.5 ps=157.5
+* 4 s leg
+XMF2 fine2_d fine2_g vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4
++ ad=5.8 as=5.8 pd=41.45 ps=41.45
+* cascode, fingers follow the main
+XMF2C nu pcas fine2_d vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4
++ ad=5.8 as=5.8 pd=41.45 ps=41.45
+* gate switch
+XMW2N fine2_g trim2 p5 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pulls the leg off when trim2 is low
+XMW2P fine2_g trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2 s leg
+XMF1 fine1_d fine1_g vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2
++ ad=3.48 as=3.48 pd=24.87 ps=24.87
+* cascode, fingers follow the main
+XMF1C nu pcas fine1_d vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2
++ ad=3.48 as=3.48 pd=24.87 ps=24.87
+* gate switch
+XMW1N fine1_g trim1 p5 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pulls the leg off when trim1 is low
+XMW1P fine1_g trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* s leg
+XMF0 fine0_d fine0_g vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cascode, fingers follow the main
+XMF0C nu pcas fine0_d vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* gate switch
+XMW0N fine0_g trim0 p5 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pulls the leg off when trim0 is low
+XMW0P fine0_g trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* nu diode
+* I_u on 8 fingers, up to 0.4 uA/um for a low drain voltage
+XMNU nu_d nu vss vss sky130_fd_pr__nfet_01v8 W=64 L=2 nf=8
++ ad=10.44 as=10.44 pd=74.61 ps=74.61
+* always-on switch, matches XMWUB and XMWUR
+XMNUS nu_s vdd nu_d vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.4 uA/um cascode, fits under pbias at 0.25 V (ss_cold, code 31)
+XMNUC nu ncas nu_s vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8
++ ad=10.44 as=10.44 pd=74.61 ps=74.61
+
+* nu copies into pbias and pnr
+* 1:1 with XMNU
+XMUB pbias_leg_d nu vss vss sky130_fd_pr__nfet_01v8 W=64 L=2 nf=8
++ ad=10.44 as=10.44 pd=74.61 ps=74.61
+* always-on switch, matches XMWUR
+XMWUB pbias_leg_s vdd pbias_leg_d vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode at the density of XMNUC
+XMUBC pbias ncas pbias_leg_s vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8
++ ad=10.44 as=10.44 pd=74.61 ps=74.61
+* 1:1 with XMNU
+XMUR pnr_leg_d nu vss vss sky130_fd_pr__nfet_01v8 W=64 L=2 nf=8
++ ad=10.44 as=10.44 pd=74.61 ps=74.61
+* narrow switch, matches XMWUB
+XMWUR pnr_leg_s narrow pnr_leg_d vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode at the density of XMNUC
+XMURC pnr ncas pnr_leg_s vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8
++ ad=10.44 as=10.44 pd=74.61 ps=74.61
+
+* pbias diode
+* one core unit
+XMPB pbias_d pbias vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 0.2 uA/um at code 31 to leave 0.35 V or more across XMPB
+XMPBC pbias pcas pbias_d vdd sky130_fd_pr__pfet_01v8 W=128 L=0.3 nf=16
++ ad=19.72 as=19.72 pd=140.9 ps=140.9
+* 1.25 pF bypass
+XCPB pbias vdd sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+
+* pnr diode
+* one core unit
+XMPR pnr_d pnr vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+* same as XMPBC
+XMPRC pnr pcas pnr_d vdd sky130_fd_pr__pfet_01v8 W=128 L=0.3 nf=16
++ ad=19.72 as=19.72 pd=140.9 ps=140.9
+* holds pnr at vdd when narrow is low
+XMWR pnr narrow vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1.25 pF bypass
+XCPR pnr vdd sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+
+* nbias feed
+* two core units
+XMPN nbias_feed_d pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2
++ ad=4.35 as=4.35 pd=30.87 ps=30.87
+* twice XMPBC
+XMPNC nbias pcas nbias_feed_d vdd sky130_fd_pr__pfet_01v8 W=256 L=0.3 nf=32
++ ad=38.28 as=38.28 pd=273.6 ps=273.6
+
+* nbias diode on a tail replica
+* tail unit
+XMNB1 tail_rep nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail unit
+XMNB2 tail_rep nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pair density at 2 I_u, so tail_rep sits where the core tails sit
+XMNBC nbias vcm_ref tail_rep vss sky130_fd_pr__nfet_01v8 W=4.5 L=0.5 nf=1
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+* 2.5 pF in two plates against the kick of tens of tail gates
+XCNB1 nbias vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCNB2 nbias vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+
+* vcm_ref replica
+* one core unit, uncascoded because vcm_ref reaches 1.27 V at ss_hot
+XMPV vcm_ref pbias vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+* pair finger density at I_u
+XMVD vcm_ref vcm_ref vcm_foot vss sky130_fd_pr__nfet_01v8 W=2.25 L=0.5 nf=1
++ ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+* triode foot, keeps the core tails 0.1 to 0.2 V above Vdsat
+XMVT vcm_foot vcm_ref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1
++ ad=0.522 as=0.522 pd=4.18 ps=4.18
+* 30 uA from p3 on 48 fingers
+XMVI foot_feed_d p3 vdd vdd sky130_fd_pr__pfet_01v8 W=384 L=1 nf=48
++ ad=56.84 as=56.84 pd=406.21 ps=406.21
+* cascode, headroom only
+XMVIC vcm_foot pcas foot_feed_d vdd sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=6
++ ad=8.12 as=8.12 pd=58.03 ps=58.03
+* 0.8 pF
+XCVR vcm_ref vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+
+* wire loads, estimates before layout
+Cwiref iref vss 20f
+Cwref ref_gate vss 10f
+Cwnfix nfix vss 50f
+Cwpcas pcas vss 20f
+Cwncas ncas vss 10f
+Cwp3 p3 vss 20f
+Cwn4 n4 vss 10f
+Cwp5 p5 vss 20f
+Cwnu nu vss 10f
+Cwpbias pbias vss 50f
+Cwpnr pnr vss 50f
+Cwnbias nbias vss 80f
+Cwvcm vcm_ref vss 50f
+
+.ends danaif_bias
