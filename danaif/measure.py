@@ -340,6 +340,11 @@ def phase_margin(freq, loop_gain):
     phase = phase + (start - first)
 
     crossing = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+
+    # A loop that is unstable when opened (right-half-plane poles) lets the unwrapped phase
+    # climb past 0. The margin is the distance from -180 within one turn, never above 180.
+    if crossing > 0:
+        crossing -= 360 * math.ceil(crossing / 360)
     return float(180 + crossing)
 
 

@@ -6,16 +6,16 @@
 
 * x to y transconductor
 * W=45 L=0.5: 2.5 mS at gm/ID 12, ft 4 GHz, gm/gds 78
-XMA1 yp xp ta vss sky130_fd_pr__nfet_01v8 W=45 L=0.5 nf=6 ad=13.05 as=13.05 pd=31.16 ps=31.16
-XMA2 yn xn ta vss sky130_fd_pr__nfet_01v8 W=45 L=0.5 nf=6 ad=13.05 as=13.05 pd=31.16 ps=31.16
+XMA1 yp xp ta vss sky130_fd_pr__nfet_01v8 W=45 L=0.5 nf=6 ad=13.05 as=13.05 pd=62.32 ps=62.32
+XMA2 yn xn ta vss sky130_fd_pr__nfet_01v8 W=45 L=0.5 nf=6 ad=13.05 as=13.05 pd=62.32 ps=62.32
 * 32 units, 0.37 mA at tt, Vdsat 0.15 V
-XMTA ta nbias vss vss sky130_fd_pr__nfet_01v8 W=128 L=1 nf=16 ad=37.12 as=37.12 pd=153.22 ps=153.22
+XMTA ta nbias vss vss sky130_fd_pr__nfet_01v8 W=128 L=1 nf=16 ad=37.12 as=37.12 pd=149.22 ps=149.22
 
 * y to x transconductor, crossed back
 * identical to the x to y pair, so that the Cgd couplings cancel
-XMB1 xn yp tb vss sky130_fd_pr__nfet_01v8 W=45 L=0.5 nf=6 ad=13.05 as=13.05 pd=31.16 ps=31.16
-XMB2 xp yn tb vss sky130_fd_pr__nfet_01v8 W=45 L=0.5 nf=6 ad=13.05 as=13.05 pd=31.16 ps=31.16
-XMTB tb nbias vss vss sky130_fd_pr__nfet_01v8 W=128 L=1 nf=16 ad=37.12 as=37.12 pd=153.22 ps=153.22
+XMB1 xn yp tb vss sky130_fd_pr__nfet_01v8 W=45 L=0.5 nf=6 ad=13.05 as=13.05 pd=62.32 ps=62.32
+XMB2 xp yn tb vss sky130_fd_pr__nfet_01v8 W=45 L=0.5 nf=6 ad=13.05 as=13.05 pd=62.32 ps=62.32
+XMTB tb nbias vss vss sky130_fd_pr__nfet_01v8 W=128 L=1 nf=16 ad=37.12 as=37.12 pd=149.22 ps=149.22
 
 * loss element
 * The diode pair runs at 3.5 times the gyrator's density. Its gm then falls against the
@@ -28,21 +28,21 @@ XMTL tl nbias vss vss sky130_fd_pr__nfet_01v8 W=62 L=1 nf=4 ad=17.98 as=17.98 pd
 
 * x loads
 * 31 of the 38.25 units that pair B, the loss element and gm_in sink on each side
-XMPX1 xp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=340.0 L=1 nf=34 ad=98.6 as=98.6 pd=370.44 ps=370.44
-XMPX2 xn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=340.0 L=1 nf=34 ad=98.6 as=98.6 pd=370.44 ps=370.44
+XMPX1 xp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=310.0 L=1 nf=31 ad=89.9 as=89.9 pd=329.28 ps=329.28
+XMPX2 xn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=310.0 L=1 nf=31 ad=89.9 as=89.9 pd=329.28 ps=329.28
 * negative resistor share, 3.64 units, off in wide mode
-XMPR1 xp pnr vdd vdd sky130_fd_pr__pfet_01v8 W=36.4 L=1 nf=4 ad=10.56 as=10.56 pd=56.34 ps=56.34
-XMPR2 xn pnr vdd vdd sky130_fd_pr__pfet_01v8 W=36.4 L=1 nf=4 ad=10.56 as=10.56 pd=56.34 ps=56.34
-* steered by the x loop, about 7 units of 8 at balance
-XMSX1 xp ctlx vdd vdd sky130_fd_pr__pfet_01v8 W=50.0 L=1 nf=5 ad=14.5 as=14.5 pd=61.74 ps=61.74
-XMSX2 xn ctlx vdd vdd sky130_fd_pr__pfet_01v8 W=50.0 L=1 nf=5 ad=14.5 as=14.5 pd=61.74 ps=61.74
+XMPR1 xp pnr vdd vdd sky130_fd_pr__pfet_01v8 W=36.4 L=1 nf=4 ad=10.556 as=10.556 pd=56.34 ps=56.34
+XMPR2 xn pnr vdd vdd sky130_fd_pr__pfet_01v8 W=36.4 L=1 nf=4 ad=10.556 as=10.556 pd=56.34 ps=56.34
+* steered by the x loop, 8 units carrying about 7
+XMSX1 xp ctlx vdd vdd sky130_fd_pr__pfet_01v8 W=80.0 L=1 nf=8 ad=23.2 as=23.2 pd=102.9 ps=102.9
+XMSX2 xn ctlx vdd vdd sky130_fd_pr__pfet_01v8 W=80.0 L=1 nf=8 ad=23.2 as=23.2 pd=102.9 ps=102.9
 
 * y loads
-* 14 fixed and 2 steered units for the 16 that pair A sinks
-XMPY1 yp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=150.0 L=1 nf=15 ad=43.5 as=43.5 pd=164.64 ps=164.64
-XMPY2 yn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=150.0 L=1 nf=15 ad=43.5 as=43.5 pd=164.64 ps=164.64
-XMSY1 yp ctly vdd vdd sky130_fd_pr__pfet_01v8 W=10.0 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMSY2 yn ctly vdd vdd sky130_fd_pr__pfet_01v8 W=10.0 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 12 fixed and 4 steered units for the 16 that pair A sinks
+XMPY1 yp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=120.0 L=1 nf=12 ad=34.8 as=34.8 pd=144.06 ps=144.06
+XMPY2 yn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=120.0 L=1 nf=12 ad=34.8 as=34.8 pd=144.06 ps=144.06
+XMSY1 yp ctly vdd vdd sky130_fd_pr__pfet_01v8 W=40.0 L=1 nf=4 ad=11.6 as=11.6 pd=61.74 ps=61.74
+XMSY2 yn ctly vdd vdd sky130_fd_pr__pfet_01v8 W=40.0 L=1 nf=4 ad=11.6 as=11.6 pd=61.74 ps=61.74
 
 * tank capacitors, bottom plate on vss
 * 0.51 pF on x and 0.8 pF on y, so that both nodes carry about 1 pF with their devices

@@ -266,7 +266,9 @@ XMPV vcm_ref pbias vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
 * pair finger density at I_u
 XMVD vcm_ref vcm_ref vcm_foot vss sky130_fd_pr__nfet_01v8 W=2.25 L=0.5 nf=1
 + ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-* triode foot, keeps the core tails 0.1 to 0.2 V above Vdsat
+* triode foot, keeps the core tails 0.1 to 0.2 V above Vdsat. A narrower foot squeezes
+* the PMOS loads at ss_hot (pushing), a wider one lets x and y latch into a 1.5 MHz
+* common-mode oscillation at code 31 at the cold corners (doc/failures.md).
 XMVT vcm_foot vcm_ref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1
 + ad=0.522 as=0.522 pd=4.18 ps=4.18
 * 30 uA from p3 on 48 fingers

@@ -342,6 +342,31 @@ def test_phase_margin_takes_first_crossover():
     assert measure.phase_margin(freq[freq > 1e6], loop[freq > 1e6]) == pytest.approx(180 - 150, abs=1e-6)
 
 
+def test_phase_margin_of_loop_unstable_when_opened():
+    # Two right-half-plane poles lift the phase by 180 degrees above the stable loop's,
+    # which must read as the same distance from -180, not as 180 more
+    freq = log_sweep(10, 1e9, 100)
+    p1, p2 = 2 * np.pi * 1e3, forty_five_degree_pole()
+    stable = poles(freq, 1e4, p1, p2)
+    s = 2j * np.pi * freq
+    rhp = 2 * np.pi * 1e2
+    lifted = stable * ((1 + s / rhp) / (1 - s / rhp)) ** 2
+    assert measure.phase_margin(freq, stable) == pytest.approx(45.0, abs=0.05)
+    assert measure.phase_margin(freq, lifted) == pytest.approx(45.0, abs=0.1)
+
+
+def test_phase_margin_keeps_a_late_crossover_negative():
+    # Seven coincident poles with a gain of 1e4 cross over at about -437 degrees, past a
+    # whole turn: the margin must stay near -257, never wrap to a positive value
+    corner = 2 * np.pi * 1e6
+    freq = log_sweep(10, 1e10, 400)
+    x = math.sqrt(1e4 ** (2 / 7) - 1)
+    expected = 180 - 7 * math.degrees(math.atan(x))
+    assert expected < -180
+    margin = measure.phase_margin(freq, poles(freq, 1e4, *[corner] * 7))
+    assert margin == pytest.approx(expected, abs=0.2)
+
+
 def test_phase_margin_without_crossover_raises():
     freq = log_sweep(10, 1e6, 20)
     with pytest.raises(MeasurementError, match="no crossover"):
