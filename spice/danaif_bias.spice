@@ -195,15 +195,15 @@ XMNUC nu ncas nu_s vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8
 + ad=10.44 as=10.44 pd=74.61 ps=74.61
 
 * nu copies into pbias and pnr
-* 1:1 with XMNU
-XMUB pbias_leg_d nu vss vss sky130_fd_pr__nfet_01v8 W=64 L=2 nf=8
-+ ad=10.44 as=10.44 pd=74.61 ps=74.61
-* always-on switch, matches XMWUR
-XMWUB pbias_leg_s vdd pbias_leg_d vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* four times XMNU, so that pbias and nbias charge in a fraction of the ramp
+XMUB pbias_leg_d nu vss vss sky130_fd_pr__nfet_01v8 W=256 L=2 nf=32
++ ad=38.28 as=38.28 pd=273.57 ps=273.57
+* always-on switch, four times XMWUR
+XMWUB pbias_leg_s vdd pbias_leg_d vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4
++ ad=2.9 as=2.9 pd=21.45 ps=21.45
 * cascode at the density of XMNUC
-XMUBC pbias ncas pbias_leg_s vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8
-+ ad=10.44 as=10.44 pd=74.61 ps=74.61
+XMUBC pbias ncas pbias_leg_s vss sky130_fd_pr__nfet_01v8 W=256 L=0.5 nf=32
++ ad=38.28 as=38.28 pd=273.57 ps=273.57
 * 1:1 with XMNU
 XMUR pnr_leg_d nu vss vss sky130_fd_pr__nfet_01v8 W=64 L=2 nf=8
 + ad=10.44 as=10.44 pd=74.61 ps=74.61
@@ -215,12 +215,12 @@ XMURC pnr ncas pnr_leg_s vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8
 + ad=10.44 as=10.44 pd=74.61 ps=74.61
 
 * pbias diode
-* one core unit
-XMPB pbias_d pbias vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
+* four core units at I_u each
+XMPB pbias_d pbias vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4
++ ad=7.25 as=7.25 pd=51.45 ps=51.45
 * 0.2 uA/um at code 31 to leave 0.35 V or more across XMPB
-XMPBC pbias pcas pbias_d vdd sky130_fd_pr__pfet_01v8 W=128 L=0.3 nf=16
-+ ad=19.72 as=19.72 pd=140.9 ps=140.9
+XMPBC pbias pcas pbias_d vdd sky130_fd_pr__pfet_01v8 W=512 L=0.3 nf=64
++ ad=75.4 as=75.4 pd=538.85 ps=538.85
 * 1.25 pF bypass
 XCPB pbias vdd sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 
@@ -238,45 +238,66 @@ XMWR pnr narrow vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 XCPR pnr vdd sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 
 * nbias feed
-* two core units
-XMPN nbias_feed_d pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2
-+ ad=4.35 as=4.35 pd=30.87 ps=30.87
-* twice XMPBC
-XMPNC nbias pcas nbias_feed_d vdd sky130_fd_pr__pfet_01v8 W=256 L=0.3 nf=32
-+ ad=38.28 as=38.28 pd=273.6 ps=273.6
+* eight core units
+XMPN nbias_feed_d pbias vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8
++ ad=13.05 as=13.05 pd=92.61 ps=92.61
+* twice XMPBC, in two devices because the kit has no model bin for 1024 um
+XMPNC1 nbias pcas nbias_feed_d vdd sky130_fd_pr__pfet_01v8 W=512 L=0.3 nf=64
++ ad=75.4 as=75.4 pd=538.85 ps=538.85
+XMPNC2 nbias pcas nbias_feed_d vdd sky130_fd_pr__pfet_01v8 W=512 L=0.3 nf=64
++ ad=75.4 as=75.4 pd=538.85 ps=538.85
 
 * nbias diode on a tail replica
-* tail unit
+* eight tail units, separate so that each matches a core unit
 XMNB1 tail_rep nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail unit
 XMNB2 tail_rep nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pair density at 2 I_u, so tail_rep sits where the core tails sit
-XMNBC nbias vcm_ref tail_rep vss sky130_fd_pr__nfet_01v8 W=4.5 L=0.5 nf=1
-+ ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMNB3 tail_rep nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB4 tail_rep nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB5 tail_rep nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB6 tail_rep nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB7 tail_rep nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB8 tail_rep nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pair density at 8 I_u, so tail_rep sits where the core tails sit
+XMNBC nbias vcm_ref tail_rep vss sky130_fd_pr__nfet_01v8 W=18 L=0.5 nf=4
++ ad=3.2625 as=3.2625 pd=23.95 ps=23.95
 * 2.5 pF in two plates against the kick of tens of tail gates
 XCNB1 nbias vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCNB2 nbias vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 
 * vcm_ref replica
-* one core unit, uncascoded because vcm_ref reaches 1.27 V at ss_hot
-XMPV vcm_ref pbias vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-* pair finger density at I_u
-XMVD vcm_ref vcm_ref vcm_foot vss sky130_fd_pr__nfet_01v8 W=2.25 L=0.5 nf=1
-+ ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+* four core units, uncascoded because vcm_ref reaches 1.27 V at ss_hot. The whole
+* replica runs at four times its first current so that vcm_ref, which charges the
+* input coupling capacitors, is up within the supply ramp.
+XMPV vcm_ref pbias vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4
++ ad=7.25 as=7.25 pd=51.45 ps=51.45
+* pair finger density at 4 I_u
+XMVD vcm_ref vcm_ref vcm_foot vss sky130_fd_pr__nfet_01v8 W=9 L=0.5 nf=4
++ ad=1.6312 as=1.6312 pd=12.7 ps=12.7
 * triode foot, keeps the core tails 0.1 to 0.2 V above Vdsat. A narrower foot squeezes
 * the PMOS loads at ss_hot (pushing), a wider one lets x and y latch into a 1.5 MHz
 * common-mode oscillation at code 31 at the cold corners (doc/failures.md).
-XMVT vcm_foot vcm_ref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1
-+ ad=0.522 as=0.522 pd=4.18 ps=4.18
-* 30 uA from p3 on 48 fingers
-XMVI foot_feed_d p3 vdd vdd sky130_fd_pr__pfet_01v8 W=384 L=1 nf=48
+XMVT vcm_foot vcm_ref vss vss sky130_fd_pr__nfet_01v8 W=7.2 L=1 nf=4
++ ad=1.305 as=1.305 pd=10.45 ps=10.45
+* 120 uA from p3 in four devices of 48 fingers
+XMVI1 foot_feed_d p3 vdd vdd sky130_fd_pr__pfet_01v8 W=384 L=1 nf=48
++ ad=56.84 as=56.84 pd=406.21 ps=406.21
+XMVI2 foot_feed_d p3 vdd vdd sky130_fd_pr__pfet_01v8 W=384 L=1 nf=48
++ ad=56.84 as=56.84 pd=406.21 ps=406.21
+XMVI3 foot_feed_d p3 vdd vdd sky130_fd_pr__pfet_01v8 W=384 L=1 nf=48
++ ad=56.84 as=56.84 pd=406.21 ps=406.21
+XMVI4 foot_feed_d p3 vdd vdd sky130_fd_pr__pfet_01v8 W=384 L=1 nf=48
 + ad=56.84 as=56.84 pd=406.21 ps=406.21
 * cascode, headroom only
-XMVIC vcm_foot pcas foot_feed_d vdd sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=6
-+ ad=8.12 as=8.12 pd=58.03 ps=58.03
+XMVIC vcm_foot pcas foot_feed_d vdd sky130_fd_pr__pfet_01v8 W=192 L=0.5 nf=24
++ ad=29 as=29 pd=207.25 ps=207.25
 * 0.8 pF
 XCVR vcm_ref vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 

@@ -67,7 +67,10 @@ XMK1 cmlow vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.122 as=0.122
 XMK2 cmlow sense vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * inverter, no current while the kick is off
 XMK3 kickn vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMK4 kickn cmlow vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK4 kickn cmlow kick_en vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The kick waits for nbias. Without the tails the tank sits low for the first 1.5 us of a
+* ramp, and a kick then would leave the loads fully on once the tails arrive.
+XMK7 kick_en nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * kick source and its switch, 10 fA when off
 XMK5 kick vss vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMK6 zero kickn kick vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
