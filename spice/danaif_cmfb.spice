@@ -43,7 +43,10 @@ XMB3 replica nfix vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 p
 * 11 pF in series with 23 kohm, zero near 0.6 MHz. The zero keeps the loop gain up
 * around 1 MHz, where x and y couple through the gyrator tails (doc/failures.md).
 XRZ amp zero vss sky130_fd_pr__res_high_po W=0.35 L=23
-XCC zero vss sky130_fd_pr__cap_mim_m3_1 W=74 L=74
+* half of it to vdd, so that the supply ramp leaves amp near vdd/2, close to where it
+* settles, instead of at 0 V (a slew of 0.9 V at 0.1 V/us)
+XCC1 zero vss sky130_fd_pr__cap_mim_m3_1 W=52 L=52
+XCC2 zero vdd sky130_fd_pr__cap_mim_m3_1 W=52 L=52
 
 * level shift onto ctl
 * twelve load units against 8 steered units a side on x and 4 on y, so that the

@@ -42,3 +42,78 @@ other way round. Its gm follows the square root of the current more closely than
 does, so against w0 C it falls where the trimmed current is high. At W=8 this cancels the rise
 of the output conductances, and the narrow bandwidth lies between 27.0 and 33.0 MHz over the
 five corners. The remaining spread is a temperature term (both cold corners are high).
+
+## Common-mode loops slower than the tank's common mode
+
+The loop block was first designed against a stand-in node of 1 pF and about 200 uS. In the whole
+filter the y node has only about 60 uS of common-mode conductance, so the loops crossed over at
+8 to 16 MHz instead of 2 to 4 MHz. The y loop had 11.6 degrees at code 31 (tt). Trimming the
+steered share (8 to 5 units on x, 4 to 1 on y) bought margin at tt but left the loops without
+range: at ss_cold, code 31, the fixed PMOS loads alone carried more than the y sinks and the y
+loop had no gain at all.
+
+The fix separates range from gain. The `ctl` diode is twelve load units and nine trimmed units
+from `nbias` carry most of its current, so the steered range follows the code while the
+amplifier only trims the rest through a mirror ratio of 2/3 (x) or 1/3 (y). A 23 kohm zero
+resistor keeps the loop gain up near 1 MHz.
+
+## Common-mode coupling of x and y
+
+At ff_cold, code 31, the whole filter broke into a 1.5 MHz common-mode oscillation after a
+1 uA common-mode step on y. In common mode each gyrator pair couples its gate node to its
+drain node through the tail's output conductance, which reaches 231 uS at code 31 when the
+tail sits only 0.1 V above Vdsat. The pair from x to y and the pair from y to x then form a
+positive loop. With the y loop opened the loop gain shows two right-half-plane poles near
+1 MHz.
+
+The loop changes above removed the oscillation (a 1 uA step settles at every corner and code).
+The bandwidth of the y loop at ff_cold, code 31, is still its weakest case. The table holds the
+tries on the reference's triode foot (XMVT), which sets the tails' margin.
+
+| XMVT width | ss_hot pushing | Cold corners, code 31 | Least margin (bench cmfb) |
+|---|---|---|---|
+| 1.4 um | 11.2 MHz | stable | loop without gain at ss_hot, code 31 |
+| 1.6 um | 6.35 MHz | stable | not run |
+| 1.8 um (kept) | 4.71 MHz | stable | 27.9 degrees (ff_cold, y, code 31) |
+| 2.2 um | 3.48 MHz | 1.5 MHz oscillation at ff_cold and ss_cold | not run |
+
+## Pushing at ss_hot
+
+At ss_hot the centre moves 4.7 MHz for the step from 1.62 to 1.72 V (limit 4 MHz), while the
+other corners stay between 1.5 and 2.4 MHz. The pair current changes by only 0.13% and the
+common mode holds at both supplies. The fixed PMOS loads of x sit only 0.11 V above Vdsat at
+1.62 V and carry about 3.6 pF of gate per side. Near the edge of saturation their gate-drain
+capacitance follows Vsd, so the tank capacitance follows the supply. A lower `vcm_ref` cures it
+(3.48 MHz with a 2.2 um foot) but brings back the common-mode oscillation at code 31 (table
+above), so the row stays open. The next tries are lower-density PMOS loads (a wider pbias unit)
+and a foot current that grows with the code.
+
+## Start-up after the supply ramp
+
+The start-up bench asks that both node pairs sit within 30 mV of `vcm_ref` from 2.9 to 3.0 us,
+after a 1 us ramp. The whole filter misses this at every corner. The differential output is
+quiet in every run (under 1e-9 mV), so the tank itself does not oscillate. The common mode is
+slow to recover for three reasons, found one after the other:
+
+1. The bias came up in series. `pbias` carries about 6.5 pF of load gates, `nbias` as much
+   again, and `vcm_ref` charges the input coupling capacitors. At one unit current each, the
+   tank bias was ready only at 2.5 us (tt). Running the pbias and nbias diodes and the
+   `vcm_ref` replica at four times their current brought that to 1.75 us (0.4 mW more).
+2. Each amplifier output starts at 0 V and settles near 0.9 V, but it slews its 11 pF at only
+   0.1 V/us. Splitting the capacitor between vss and vdd leaves the output at vdd/2 after the
+   ramp, close to where it settles.
+3. The loads arrive before the sinks, so the tank starts near vdd. There the kick (which only
+   acts while the tank is low) cannot help, and the loops pull down at 0.1 to 0.3 V/us. The
+   kick also fired while the bias was still missing and left the loads fully on, so it now
+   waits for `nbias`.
+
+| Try | Largest error at 2.9 to 3.0 us, over five corners and codes 0 and 31 |
+|---|---|
+| Loop block as designed on its stand-in | 404 to 925 mV (bench startup) |
+| Bias at four times the current | 405 to 890 mV (bench startup) |
+| Split compensation, kick disabled | 4.9 to 977 mV (local runs of the start-up deck) |
+| Split compensation, kick waiting for nbias (kept) | 20 to 911 mV (same local runs) |
+
+The next step is to bring the sinks up before the loads (derive `pbias` behind `nbias`), so
+that the tank always starts low where the kick works, and to add a pull-down boost for a tank
+that starts high.
