@@ -27,7 +27,8 @@ def find_code(f0_of_code, target=TARGET, codes=CODES):
     """Trimmed (code, f0): bisection on a centre frequency that rises with the code.
 
     Every code is simulated at most once, which takes at most seven runs for 32 codes. On
-    a tie between the two codes around the target we keep the lower one.
+    a tie between the two codes around the target we keep the lower one. A centre frequency
+    that is seen to fall between two run codes stops the search.
     """
     if isinstance(codes, bool) or not isinstance(codes, numbers.Integral) or codes < 1:
         raise ValueError(f"codes must be a positive integer, got {codes!r}")
@@ -53,23 +54,20 @@ def find_code(f0_of_code, target=TARGET, codes=CODES):
                 raise TrimError(f"f0 does not rise with the code: code {low_code} gives "
                                 f"{low_f0 / 1e6:.4f} MHz, code {high_code} gives {high_f0 / 1e6:.4f} MHz")
 
-    # Ends of the range, both run so that a reversed trim is caught even when the target lies outside
+    # First code at or above the target, by bisection over codes that are run only when needed.
+    # The end codes are not run first, because a corner may have no sensible operating point at
+    # an end code that is far from its trimmed one.
     low, high = 0, codes - 1
-    f0(low)
-    f0(high)
-    if f0(low) >= target:
-        return low, f0(low)
-    if f0(high) < target:
-        return high, f0(high)
-
-    # First code at or above the target
-    while high - low > 1:
+    while low < high:
         middle = (low + high) // 2
         if f0(middle) >= target:
             high = middle
         else:
-            low = middle
+            low = middle + 1
 
-    if target - f0(low) <= f0(high) - target:
+    if f0(low) < target or low == 0:
         return low, f0(low)
-    return high, f0(high)
+    below = low - 1
+    if target - f0(below) <= f0(low) - target:
+        return below, f0(below)
+    return low, f0(low)

@@ -117,3 +117,20 @@ slow to recover for three reasons, found one after the other:
 The next step is to bring the sinks up before the loads (derive `pbias` behind `nbias`), so
 that the tank always starts low where the kick works, and to add a pull-down boost for a tank
 that starts high.
+
+## Latched common mode at ss_cold, code 31
+
+At ss_cold, code 31, ngspice finds no DC operating point by gmin or source stepping. It then
+starts from a transient and lands on x at 0.97 V and y at 1.39 V against a `vcm_ref` of
+1.15 V. The start-up transient ends near the same state, so this is the circuit and not the
+solver. With x low, pair A's tail drops into triode (0.12 V) and sinks less than the y loads
+carry, even with the y loop at the bottom of its range, so y stays high and pair B holds x low.
+Giving the loops more range (fixed ctl share of 6 or 5 units instead of 9) made other corners
+fail as well. ss_cold trims at code 13, so the filter in use is not affected, but the case is
+open with the start-up row.
+
+Because of this case the trim search no longer runs both end codes first. An end code that is
+far from the trimmed one can latch like this, and the search then failed on a response with no
+peak in the sweep (ss_cold, mismatch sample 16). The cost is that a lone wrong code in the trim
+law is only caught when the bisection runs a code next to it. The three tests of that are kept
+as expected failures (tests/test_trim.py).
