@@ -25,7 +25,7 @@ SINKS = {"code0": 0.3e-3, "nominal": 0.55e-3, "code31": 1.1e-3}
 UNIT_PER_SINK = 11.5e-6 / 0.55e-3
 
 # units per side: sink (nfet W=4 L=1), fixed load and steered load (pfet W=10 L=1)
-PAIRS = {"x": (44, 42, 8), "y": (16, 14, 4)}
+PAIRS = {"x": (44, 37, 8), "y": (16, 12, 4)}
 
 SETTLE_START = 3e-6
 SETTLE_MV = 10.0
@@ -48,7 +48,7 @@ def mos(name, d, g, s, kind, w, l, nf=1):
 def open_copy(text):
     """Return danaif_cmfb as danaif_cmfb_open, with the gate of XMLS taken off amp.
 
-    The copy has the ports `p n vref ctl nfix vdd vss amp gate`: `amp` is the amplifier output
+    The copy has the ports `p n vref ctl nfix nbias vdd vss amp gate`: `amp` is the amplifier output
     with the compensation network and `gate` is the gate of the level shifter XMLS. A deck that
     includes the block and this copy instantiates the copy and joins the two ports through its
     own sources: `Vinj gate amp dc 0 ac 1` gives Tv = -v(amp)/v(gate), then `Vinj gate amp 0`
@@ -154,7 +154,7 @@ def operating_point(case):
             vector = f"{path.replace('.', '_')}_{param}"
             lines.append(f"let {vector} = {instance_parameter(path, kind, param)}")
             lines.append(f"print {vector}")
-    body = "Vblock vdd vddb 0\nXcm xp xn vref ctl nfix vddb 0 danaif_cmfb\n"
+    body = "Vblock vdd vddb 0\nXcm xp xn vref ctl nfix nb vddb 0 danaif_cmfb\n"
     control = "\n".join([
         ".control",
         "set num_threads=1",
@@ -201,7 +201,7 @@ def complex_table(path, columns):
 
 def loop_gain(case):
     """Middlebrook's double injection at the amplifier output; returns f, T and the amplifier gain."""
-    common = "Xcm xp xn vref ctl nfix vdd 0 amp gate danaif_cmfb_open\n"
+    common = "Xcm xp xn vref ctl nfix nb vdd 0 amp gate danaif_cmfb_open\n"
     sweep = "ac dec 40 1 1e9"
 
     body = common + "Vinj gate amp dc 0 ac 1\n"
@@ -236,7 +236,7 @@ def margin(freq, loop):
 
 def startup(case):
     vdd = kit.CORNERS[case.corner][1]
-    body = f"Vdd vdd 0 pwl(0 0 1u {vdd})\nXcm xp xn vref ctl nfix vdd 0 danaif_cmfb\n"
+    body = f"Vdd vdd 0 pwl(0 0 1u {vdd})\nXcm xp xn vref ctl nfix nb vdd 0 danaif_cmfb\n"
     vectors = "v(xp) v(xn) v(ctl) v(xcm.amp) v(xcm.sense)"
     control = "\n".join([".control", "set num_threads=1", f"save {vectors}",
                          f"tran 2n {STOP:g} 0 5n", f"wrdata startup.dat {vectors}", ".endc"])

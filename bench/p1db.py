@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from danaif import measure
-from danaif.filterbench import Setup, centre, circuit, trimmed_code
+from danaif.filterbench import Setup, centre, differential_transient, sine_legs, trimmed_code
 
 POWERS = [-60, -50, -45, -42, -39, -36, -33, -30, -27, -24, -21, -18, -15, -12]
 SETTLE = 100e-9
@@ -14,20 +14,8 @@ WINDOW = 60e-9
 
 def gain(setup, code, f0, dbm):
     amplitude = measure.dbm_to_vpeak(dbm)
-    source = (f"Vsp sp vss sin(0 {amplitude / 2:.6g} {f0:.6g})\n"
-              f"Vsn sn vss sin(0 {-amplitude / 2:.6g} {f0:.6g})")
     stop = SETTLE + WINDOW
-    control = f"""
-.control
-set num_threads=1
-save v(outp) v(outn)
-tran 10p {stop:g} 0 10p
-wrdata tone.dat v(outp)-v(outn)
-.endc
-.end
-"""
-    setup.run(circuit(setup, code, True, source=source) + control, "p1db")
-    time, (vout,) = measure.read_wrdata(setup.workdir / "tone.dat", 1)
+    time, vout = differential_transient(setup, code, sine_legs([(f0, amplitude)]), stop, 10e-12, "p1db")
     return measure.gain_db(measure.tone_amplitude(time, vout, f0, SETTLE, stop), amplitude)
 
 

@@ -3,7 +3,7 @@
 import sys
 
 from danaif import measure
-from danaif.filterbench import Setup, circuit, trimmed_code
+from danaif.filterbench import Setup, differential_transient, trimmed_code
 
 EDGE = 20e-9
 RISE = 100e-12
@@ -16,18 +16,7 @@ def decay(setup, code):
         f"Vsp sp vss pwl(0 0 {EDGE:g} 0 {EDGE + RISE:g} {half:g})",
         f"Vsn sn vss pwl(0 0 {EDGE:g} 0 {EDGE + RISE:g} {-half:g})",
     ])
-    stop = EDGE + 66e-9
-    control = f"""
-.control
-set num_threads=1
-save v(outp) v(outn)
-tran 5p {stop:g} 0 5p
-wrdata step.dat v(outp)-v(outn)
-.endc
-.end
-"""
-    setup.run(circuit(setup, code, True, source=source) + control, f"step{code}_")
-    time, (vout,) = measure.read_wrdata(setup.workdir / "step.dat", 1)
+    time, vout = differential_transient(setup, code, source, EDGE + 66e-9, 5e-12, f"step{code}_")
     return measure.decay(time, vout, EDGE)
 
 

@@ -3,7 +3,7 @@
 import sys
 
 from danaif import measure
-from danaif.filterbench import Setup, circuit, trimmed_code
+from danaif.filterbench import Setup, differential_transient, sine_legs, trimmed_code
 
 WANTED = (401.5e6, -60.0)
 INTERFERER = (300e6, -40.0)
@@ -16,25 +16,8 @@ def main():
     code, _ = trimmed_code(setup)
 
     tones = [(f, measure.dbm_to_vpeak(dbm)) for f, dbm in (WANTED, INTERFERER)]
-    # two sources in series on each leg
-    source = "\n".join([
-        f"Vsp1 sp sp2 sin(0 {tones[0][1] / 2:.6g} {tones[0][0]:.6g})",
-        f"Vsp2 sp2 vss sin(0 {tones[1][1] / 2:.6g} {tones[1][0]:.6g})",
-        f"Vsn1 sn sn2 sin(0 {-tones[0][1] / 2:.6g} {tones[0][0]:.6g})",
-        f"Vsn2 sn2 vss sin(0 {-tones[1][1] / 2:.6g} {tones[1][0]:.6g})",
-    ])
     stop = SETTLE + WINDOW
-    control = f"""
-.control
-set num_threads=1
-save v(outp) v(outn)
-tran 5p {stop:g} 0 5p
-wrdata tone.dat v(outp)-v(outn)
-.endc
-.end
-"""
-    setup.run(circuit(setup, code, True, source=source) + control, "tone")
-    time, (vout,) = measure.read_wrdata(setup.workdir / "tone.dat", 1)
+    time, vout = differential_transient(setup, code, sine_legs(tones), stop, 5e-12, "tone")
 
     gains = []
     for f, amplitude in tones:

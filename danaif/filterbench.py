@@ -123,3 +123,32 @@ def trimmed_code(setup):
     from danaif import trim
 
     return trim.find_code(lambda code: centre(setup, code), target=401.5e6)
+
+
+def differential_transient(setup, code, source, stop, step, name, narrow=True):
+    """v(outp,outn) over a transient with the given source lines, saving the outputs only."""
+    from danaif import measure
+
+    control = f"""
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran {step:g} {stop:g} 0 {step:g}
+wrdata {name}.dat v(outp)-v(outn)
+.endc
+.end
+"""
+    setup.run(circuit(setup, code, narrow, source=source) + control, name)
+    time, (vout,) = measure.read_wrdata(setup.workdir / f"{name}.dat", 1)
+    return time, vout
+
+
+def sine_legs(tones):
+    """Differential sources for (frequency, open-circuit peak volts) tones, two per leg at most."""
+    lines = []
+    for leg, sign in (("p", 1), ("n", -1)):
+        nodes = [f"s{leg}"] + [f"s{leg}{k + 2}" for k in range(len(tones) - 1)] + ["vss"]
+        for k, (freq, amplitude) in enumerate(tones):
+            lines.append(f"Vs{leg}{k + 1} {nodes[k]} {nodes[k + 1]} "
+                         f"sin(0 {sign * amplitude / 2:.6g} {freq:.6g})")
+    return "\n".join(lines)

@@ -1,0 +1,74 @@
+# Trim span and narrow bandwidth: the first measurements
+
+The two main risks of the design are the span of the frequency trim and the narrow-mode
+bandwidth over corners. Both were measured on the whole filter at transistor level
+(schematic, with estimated wire loads), before any block was polished.
+
+## Trim span
+
+`make trimsweep` runs the narrow-mode response at codes 0, 16 and 31 at every corner and
+prints the peak frequency. The table is its output for the committed netlists.
+
+| Corner | f0 at code 0 (MHz) | code 16 | code 31 | span |
+|---|---|---|---|---|
+| tt | 245.4 | 408.0 | 609.1 | 2.48 |
+| ss_cold | 264.5 | 437.3 | 651.3 | 2.46 |
+| ss_hot | 201.0 | 332.0 | 481.6 | 2.40 |
+| ff_cold | 312.2 | 525.1 | 797.2 | 2.55 |
+| ff_hot | 239.3 | 402.7 | 604.2 | 2.52 |
+
+Every corner spans at least 2.4 to 1, and 401.5 MHz lies well inside each range. The trimmed
+codes from the ac bench are 15 (tt), 13 (ss_cold), 23 (ss_hot), 7 (ff_cold) and 16 (ff_hot),
+so tt sits within one code of 16 and the two extreme corners are 7 or more codes from either
+end. The steps are 3.7% to 5.6% of current, which with f0 rising about as the 0.6th power of
+the current gives 2.3% to 3.4% in frequency. Note that code 31 at ss_cold is not a DC solution
+of the filter (doc/failures.md), so its figure above comes from ngspice's transient start.
+
+The measured spread at one code (ss_hot to ff_cold, 1.65 to 1 at code 16) is smaller than the
+2.1 to 1 that the plan estimated, so the span has margin at both ends. We kept the span, since
+extraction will lower every corner by a few percent.
+
+## Conductance budget
+
+`make qbudget` finds the trimmed code at tt, ss_hot and ff_cold, then lists the small-signal
+conductance of every device at x and y (per side, with its sign) from the operating point. The
+total comes from the admittance at x of the whole filter at resonance, so the remainder holds
+the terms with no device of their own: the sense resistors (about +8 uS), the buffers' input
+and the excess phase of the pairs.
+
+| Term (uS per side) | Node | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| pair B drain gds | x | +24 | +30 | +20 |
+| input pair gds | x | +21 | +27 | +18 |
+| fixed load gds | x | +14 | +37 | +8 |
+| steered load gds | x | +4 | +14 | +2 |
+| NR load share gds (narrow) | x | +2 | +4 | +1 |
+| NR pair gds (narrow) | x | +5 | +6 | +5 |
+| loss element gm | x | +827 | +857 | +812 |
+| loss element gds | x | +9 | +12 | +8 |
+| negative resistor -gm (narrow) | x | -580 | -641 | -534 |
+| pair A drain gds | y | +24 | +30 | +20 |
+| fixed load gds | y | +5 | +14 | +3 |
+| steered load gds | y | +2 | +8 | +1 |
+| Untracked loss, listed devices | | +95 | +159 | +73 |
+| Remainder, wide | | -185 | -191 | -184 |
+| Remainder, narrow | | -182 | -186 | -180 |
+| Total G_w, wide mode | | +745 | +837 | +709 |
+| G_nr | | 580 | 641 | 534 |
+| Net, narrow mode | | +176 | +211 | +184 |
+| Trimmed code | | 15 | 23 | 7 |
+| Tank capacitance (pF) | | 1.012 | 1.124 | 0.920 |
+| Q_w | | 3.44 | 3.43 | 3.29 |
+| Narrow bandwidth from G (MHz) | | 27.8 | 29.9 | 31.8 |
+| Wide bandwidth from G (MHz) | | 117.3 | 118.5 | 122.6 |
+| G_nr / G_w | | 0.777 | 0.767 | 0.753 |
+
+Three things stand out. First, the untracked loss is 95 uS at tt, twice the plan's 40 uS, and it
+more than doubles from ff_cold to ss_hot. Second, the negative remainder (about -185 uS) is
+larger than the untracked loss, and it is nearly constant in uS, so in bandwidth terms it
+follows 1/C. Third, the loss element's gm is not a fixed fraction of w0 C. It runs at 3.5 times
+the gyrator's density, so against w0 C it falls where the trimmed current is high (ss_hot), and
+that is what holds the net narrow conductance between 176 and 211 uS over the three corners.
+For the plan this means that the replica of the output conductance is not needed at the
+schematic level. The narrow bandwidth rests instead on the density of the loss element, which
+the drawn core must keep.
