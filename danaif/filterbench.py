@@ -36,15 +36,19 @@ class Setup:
                    os.environ["SIGNOFF_CORNER"], os.environ.get("SIGNOFF_SEED", ""))
 
     @classmethod
-    def local(cls, corner, workdir, mismatch=False, seed=1):
-        """Outside signoff: the kit header and the leaf netlists from spice/."""
+    def local(cls, corner, workdir, mismatch=False, seed=1, conditions=None):
+        """Outside signoff: the kit header and the leaf netlists from spice/.
+
+        conditions = (process, vdd, temp, passives) for a point that is not a named corner.
+        """
         workdir = Path(workdir).resolve()
         workdir.mkdir(parents=True, exist_ok=True)
+        process, vdd, temp, passives = conditions or kit.CORNERS[corner]
         header = workdir / "header.spice"
-        header.write_text(kit.corner_header(corner, mismatch=mismatch, seed=seed))
+        header.write_text(kit.header(process, vdd, temp, passives, mismatch=mismatch, seed=seed))
         netlist = workdir / "cells.spice"
         netlist.write_text("".join((ROOT / "spice" / f"{leaf}.spice").read_text() for leaf in LEAVES))
-        return cls(header, netlist, workdir, kit.CORNERS[corner][1], corner, str(seed) if mismatch else "")
+        return cls(header, netlist, workdir, vdd, corner, str(seed) if mismatch else "")
 
     @classmethod
     def pick(cls, corner="tt", workdir="build/local"):

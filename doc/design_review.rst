@@ -91,7 +91,7 @@ project shows the case today.
        corners and puts the tails in triode at ff_cold, code 31.
      - Risks step_code31, cm_stability
      - ``vcm_ref`` from a replica of the gyrator pair on a replica tail, on the trimmed current.
-     - Rows step_code31 and cm_stability; the crossing runs are not made yet
+     - Rows step_code31 and cm_stability; ``make crossings`` (ac figures only)
    * - DR11
      - A 3 us start-up run at a 5 ps step takes 600k points.
      - Minor (CI time)
