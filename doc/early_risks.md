@@ -20,8 +20,9 @@ prints the peak frequency. The table is its output for the committed netlists.
 Every corner spans at least 2.4 to 1, and 401.5 MHz lies well inside each range. The trimmed
 codes from the ac bench are 15 (tt), 13 (ss_cold), 23 (ss_hot), 7 (ff_cold) and 16 (ff_hot),
 so tt sits within one code of 16 and the two extreme corners are 7 or more codes from either
-end. The steps are 3.7% to 5.6% of current, which with f0 rising about as the 0.6th power of
-the current gives 2.3% to 3.4% in frequency. Note that code 31 at ss_cold is not a DC solution
+end. The steps are 3.7% to 5.6% of current (bench/bias_law.py). From code 0 to 31 at tt the
+centre rises 2.48 times for 4.15 times the current, about as the 0.64th power, so we estimate
+steps of 2.4% to 3.6% in frequency. The single steps were not simulated one by one. Note that code 31 at ss_cold is not a DC solution
 of the filter (doc/failures.md), so its figure above comes from ngspice's transient start.
 
 The measured spread at one code (ss_hot to ff_cold, 1.65 to 1 at code 16) is smaller than the
