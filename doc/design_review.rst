@@ -55,8 +55,10 @@ project shows the case today.
      - The trim span and the tt code window did not fit the corner spread, and extraction
        lowers every corner by about 3%.
      - Blocks centre
-     - Multiplying trim with four geometric ranges and binary eighths, span set from the
-       measured law of f0 against current.
+     - Multiplying trim with four geometric ranges and binary steps, span set from the
+       measured law of f0 against current. The span is 2.40 to 2.55 at the five corners. The
+       largest steps are estimated at about 3.6%, a little over the plan's 3.5%, while the
+       trimmed centre stays within 0.9% of 401.5 MHz at every corner.
      - Row centre at five corners; ``make trimsweep`` (schematic only, the core is not drawn yet)
    * - DR6
      - Mirror outputs in the trim path whose drains follow vdd push f0 by 2.4 to 4.8 MHz per
