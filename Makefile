@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/danaif.toml
 
-.PHONY: all check test signoff gmid trimsweep qbudget response crossings clean
+.PHONY: all check test signoff gmid sizing trimsweep qbudget response crossings clean
 
 all: check
 
@@ -21,6 +21,9 @@ signoff:
 
 gmid:
 	$(PYTHON) -m danaif.gmid --corners tt ss_cold ss_hot ff_cold ff_hot
+
+sizing: gmid
+	$(PYTHON) -m danaif.sizing
 
 trimsweep:
 	$(PYTHON) -m danaif.trimsweep
