@@ -4,7 +4,7 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from danaif import kit, spice
+from danaif import kit, measure, spice, trim
 from danaif.trim import bits
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,8 +100,6 @@ Cln outn vss 0.5p
 
 def ac_response(setup, code, narrow, vdd=None, start=100e6, stop=1e9, points=200):
     """Differential gain v(outp,outn) over the source's open-circuit voltage."""
-    from danaif import measure
-
     control = f"""
 .control
 set num_threads=1
@@ -116,23 +114,17 @@ wrdata ac.dat v(outp)-v(outn)
 
 
 def centre(setup, code, vdd=None):
-    from danaif import measure
-
     freq, response = ac_response(setup, code, True, vdd)
     return measure.peak(freq, response)[0]
 
 
 def trimmed_code(setup):
     """The code whose narrow-mode centre lies closest to 401.5 MHz, searched on this very netlist."""
-    from danaif import trim
-
     return trim.find_code(lambda code: centre(setup, code), target=401.5e6)
 
 
 def differential_transient(setup, code, source, stop, step, name, narrow=True):
     """v(outp,outn) over a transient with the given source lines, saving the outputs only."""
-    from danaif import measure
-
     control = f"""
 .control
 set num_threads=1
