@@ -62,8 +62,11 @@ class Setup:
         return spice.run(deck, self.workdir, name=f"{name}{count}" if count else name)
 
 
-def circuit(setup, code, narrow, vdd=None, source="", save="", options="", supply="", levels=None):
-    """Title, models, the filter with its bench set-up, and a placeholder for the analysis."""
+DUT = "Xdut inp inn outp outn narrow trim4 trim3 trim2 trim1 trim0 iref vdd_pin vss danaif"
+
+
+def circuit(setup, code, narrow, vdd=None, source="", options="", supply="", levels=None, dut=DUT):
+    """Title, models, and the filter with its bench set-up; the analysis follows."""
     vdd = setup.vdd if vdd is None else vdd
     levels = levels or [ROOT / "spice" / f"{level}.spice" for level in LEVELS]
     includes = "\n".join(f".include {path}" for path in levels)
@@ -91,10 +94,9 @@ Rref vdd iref 10meg
 Rsp sp inp 50
 Rsn sn inn 50
 
-Xdut inp inn outp outn narrow trim4 trim3 trim2 trim1 trim0 iref vdd_pin vss danaif
+{dut}
 Clp outp vss 0.5p
 Cln outn vss 0.5p
-{save}
 """
 
 

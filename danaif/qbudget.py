@@ -14,8 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from danaif import measure
-from danaif.filterbench import LEVELS, ROOT, Setup, trimmed_code
-from danaif.trim import bits
+from danaif.filterbench import ROOT, Setup, circuit, trimmed_code
 
 NFET = "msky130_fd_pr__nfet_01v8"
 PFET = "msky130_fd_pr__pfet_01v8"
@@ -49,28 +48,10 @@ def flat_filter():
 
 
 def deck(setup, code, narrow, analysis):
-    pins = "\n".join(f"R{name} {'vdd' if level else 'vss'} {name} 1k"
-                     for name, level in [*bits(code).items(), ("narrow", int(narrow))])
-    includes = "\n".join(f".include {ROOT / 'spice' / level}.spice" for level in LEVELS[:-1])
-    return f"""danaif conductance budget
-.include {setup.header}
-.include {setup.netlist}
-{includes}
-Vss vss 0 0
-Vdd vdd vss {setup.vdd}
-Iref vdd iref 20u
-Rref vdd iref 10meg
-{pins}
-Vsp sp vss 0
-Vsn sn vss 0
-Rsp sp inp 50
-Rsn sn inn 50
-Clp outp vss 0.5p
-Cln outn vss 0.5p
-{flat_filter()}
-{analysis}
-.end
-"""
+    # ngspice's default tolerance, as the budget was first taken with it
+    quiet = "Vsp sp vss 0\nVsn sn vss 0"
+    return (circuit(setup, code, narrow, source=quiet, options="reltol=1e-3", dut=flat_filter())
+            + f"{analysis}\n.end\n")
 
 
 def operating_point(setup, code, narrow):
