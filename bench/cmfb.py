@@ -51,7 +51,7 @@ def loop_gain(setup, loop, narrow, code):
         path = setup.workdir / f"{name}_{loop}.spice"
         path.write_text(text)
         files.append(path)
-    levels = [ROOT / "spice" / "danaif_core.spice", files[1], files[0]]
+    levels = [files[1], files[0]]
     node = f"xdut.{LOOPS[loop].lower()}"
     quiet = "Vsp sp vss 0\nVsn sn vss 0"
     runs = {}

@@ -1,5 +1,4 @@
 * danaif start-up: supply ramp with the reference present, differential kick, codes 0 and 31
-.include $ROOT/spice/danaif_core.spice
 .include $ROOT/spice/danaif.spice
 
 .param b4=0 b3=0 b2=0 b1=0 b0=0

@@ -8,8 +8,8 @@ from danaif import kit, measure, spice, trim
 from danaif.trim import bits
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["danaif_bias", "danaif_gm_in", "danaif_ai", "danaif_nr", "danaif_cmfb", "danaif_buf"]
-LEVELS = ["danaif_core", "danaif"]
+LEAVES = ["danaif_bias", "danaif_gm_in", "danaif_core", "danaif_cmfb", "danaif_buf"]
+LEVELS = ["danaif"]
 
 
 @dataclass

@@ -21,18 +21,18 @@ PFET = "msky130_fd_pr__pfet_01v8"
 
 # label, node, instance path, device, parameter, sign, narrow only
 TERMS = [
-    ("pair B drain gds", "x", "xcore.xai.xmb2", NFET, "gds", 1, False),
+    ("pair B drain gds", "x", "xcore.xmb2", NFET, "gds", 1, False),
     ("input pair gds", "x", "xgm.xmi1", NFET, "gds", 1, False),
-    ("fixed load gds", "x", "xcore.xai.xmpx1", PFET, "gds", 1, False),
-    ("steered load gds", "x", "xcore.xai.xmsx1", PFET, "gds", 1, False),
-    ("NR load share gds", "x", "xcore.xai.xmpr1", PFET, "gds", 1, True),
-    ("NR pair gds", "x", "xcore.xnr.xmn1", NFET, "gds", 1, True),
-    ("loss element gm", "x", "xcore.xai.xml1", NFET, "gm", 1, False),
-    ("loss element gds", "x", "xcore.xai.xml1", NFET, "gds", 1, False),
-    ("negative resistor -gm", "x", "xcore.xnr.xmn1", NFET, "gm", -1, True),
-    ("pair A drain gds", "y", "xcore.xai.xma1", NFET, "gds", 1, False),
-    ("fixed load gds", "y", "xcore.xai.xmpy1", PFET, "gds", 1, False),
-    ("steered load gds", "y", "xcore.xai.xmsy1", PFET, "gds", 1, False),
+    ("fixed load gds", "x", "xcore.xmpx1", PFET, "gds", 1, False),
+    ("steered load gds", "x", "xcore.xmsx1", PFET, "gds", 1, False),
+    ("NR load share gds", "x", "xcore.xmpr1", PFET, "gds", 1, True),
+    ("NR pair gds", "x", "xcore.xmn1", NFET, "gds", 1, True),
+    ("loss element gm", "x", "xcore.xml1", NFET, "gm", 1, False),
+    ("loss element gds", "x", "xcore.xml1", NFET, "gds", 1, False),
+    ("negative resistor -gm", "x", "xcore.xmn1", NFET, "gm", -1, True),
+    ("pair A drain gds", "y", "xcore.xma1", NFET, "gds", 1, False),
+    ("fixed load gds", "y", "xcore.xmpy1", PFET, "gds", 1, False),
+    ("steered load gds", "y", "xcore.xmsy1", PFET, "gds", 1, False),
 ]
 UNTRACKED = {"pair B drain gds", "input pair gds", "fixed load gds", "steered load gds",
              "NR load share gds", "NR pair gds", "pair A drain gds"}
