@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/danaif.toml
 
-.PHONY: all check test signoff gmid sizing trimsweep qbudget response crossings clean
+.PHONY: all check test signoff gmid sizing trimsweep qbudget response crossings layout layout-plot clean
 
 all: check
 
@@ -36,6 +36,13 @@ response:
 
 crossings:
 	$(PYTHON) -m danaif.crossings
+
+layout:
+	$(PYTHON) layout/danaif_core.py
+
+# the klayout module lives in the EDA tools' own Python
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot.py
 
 clean:
 	rm -rf build
