@@ -14,7 +14,7 @@
 * Diffusion for nf fingers of width W/nf
 *   ad = as = 0.29*W*(nf+1)/(2*nf), pd = ps = (W/nf + 0.29)*(nf+1)
 
-.subckt danaif_bias iref trim4 trim3 trim2 trim1 trim0 narrow nbias nfix pbias pnr vcm_ref vdd vss
+.subckt danaif_bias iref trim4 trim3 trim2 trim1 trim0 narrow nbias nfix pbias_x pbias_y vcm_ref vdd vss
 
 * reference diode
 * about 0.24 V drop puts the cascode gate (iref) above the mirror gate
@@ -49,7 +49,7 @@ XMPCS pcas ref_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
 * long device sets 0.3 to 0.55 V across the PMOS mirror mains
 XMPGA pcas_stack pcas vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.1 uA/um like the pbias cascodes
+* 0.1 uA/um like the pv cascodes
 XMPGB pcas pcas pcas_stack vdd sky130_fd_pr__pfet_01v8 W=48 L=0.3 nf=6
 + ad=8.12 as=8.12 pd=58.03 ps=58.03
 * 0.2 pF, keeps pcas on vdd
@@ -190,56 +190,34 @@ XMNU nu_d nu vss vss sky130_fd_pr__nfet_01v8 W=64 L=2 nf=8
 * always-on switch, matches XMWUB and XMWUR
 XMNUS nu_s vdd nu_d vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 0.4 uA/um cascode, fits under pbias at 0.25 V (ss_cold, code 31)
+* 0.4 uA/um cascode, fits under pv at 0.25 V (ss_cold, code 31)
 XMNUC nu ncas nu_s vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8
 + ad=10.44 as=10.44 pd=74.61 ps=74.61
 
-* nu copies into pbias and pnr
-* four times XMNU, so that pbias and nbias charge in a fraction of the ramp
-XMUB pbias_leg_d nu vss vss sky130_fd_pr__nfet_01v8 W=256 L=2 nf=32
+* nu copy into pv
+* four times XMNU, so that vcm_ref and nbias, which hang on pv alone, charge within the ramp
+XMUB pv_leg_d nu vss vss sky130_fd_pr__nfet_01v8 W=256 L=2 nf=32
 + ad=38.28 as=38.28 pd=273.57 ps=273.57
-* always-on switch, four times XMWUR
-XMWUB pbias_leg_s vdd pbias_leg_d vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4
+* always-on switch, matches XMNUS
+XMWUB pv_leg_s vdd pv_leg_d vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4
 + ad=2.9 as=2.9 pd=21.45 ps=21.45
 * cascode at the density of XMNUC
-XMUBC pbias ncas pbias_leg_s vss sky130_fd_pr__nfet_01v8 W=256 L=0.5 nf=32
+XMUBC pv ncas pv_leg_s vss sky130_fd_pr__nfet_01v8 W=256 L=0.5 nf=32
 + ad=38.28 as=38.28 pd=273.57 ps=273.57
-* 1:1 with XMNU
-XMUR pnr_leg_d nu vss vss sky130_fd_pr__nfet_01v8 W=64 L=2 nf=8
-+ ad=10.44 as=10.44 pd=74.61 ps=74.61
-* narrow switch, matches XMWUB
-XMWUR pnr_leg_s narrow pnr_leg_d vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cascode at the density of XMNUC
-XMURC pnr ncas pnr_leg_s vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8
-+ ad=10.44 as=10.44 pd=74.61 ps=74.61
 
-* pbias diode
-* four core units at I_u each
-XMPB pbias_d pbias vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4
+* pv diode
+* four PMOS units at I_u each, the first link of vcm_ref, then nbias, then the loads
+XMPB pv_d pv vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4
 + ad=7.25 as=7.25 pd=51.45 ps=51.45
 * 0.2 uA/um at code 31 to leave 0.35 V or more across XMPB
-XMPBC pbias pcas pbias_d vdd sky130_fd_pr__pfet_01v8 W=512 L=0.3 nf=64
+XMPBC pv pcas pv_d vdd sky130_fd_pr__pfet_01v8 W=512 L=0.3 nf=64
 + ad=75.4 as=75.4 pd=538.85 ps=538.85
-* 1.25 pF bypass
-XCPB pbias vdd sky130_fd_pr__cap_mim_m3_1 W=25 L=25
-
-* pnr diode
-* one core unit
-XMPR pnr_d pnr vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-* same as XMPBC
-XMPRC pnr pcas pnr_d vdd sky130_fd_pr__pfet_01v8 W=128 L=0.3 nf=16
-+ ad=19.72 as=19.72 pd=140.9 ps=140.9
-* holds pnr at vdd when narrow is low
-XMWR pnr narrow vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1.25 pF bypass
-XCPR pnr vdd sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+* 0.2 pF bypass
+XCPB pv vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * nbias feed
 * eight core units
-XMPN nbias_feed_d pbias vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8
+XMPN nbias_feed_d pv vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8
 + ad=13.05 as=13.05 pd=92.61 ps=92.61
 * twice XMPBC, in two devices because the kit has no model bin for 1024 um
 XMPNC1 nbias pcas nbias_feed_d vdd sky130_fd_pr__pfet_01v8 W=512 L=0.3 nf=64
@@ -273,11 +251,11 @@ XCNB1 nbias vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCNB2 nbias vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 
 * vcm_ref replica
-* four core units, uncascoded because vcm_ref reaches 1.27 V at ss_hot. The whole
-* replica runs at four times its first current so that vcm_ref, which charges the
-* input coupling capacitors, is up within the supply ramp.
-XMPV vcm_ref pbias vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4
-+ ad=7.25 as=7.25 pd=51.45 ps=51.45
+* six pv units, four for the diode stack and two for XMRF, uncascoded because vcm_ref
+* reaches 1.27 V at ss_hot. The stack runs at four times its first current so that
+* vcm_ref, which charges the input coupling capacitors, is up within the supply ramp.
+XMPV vcm_ref pv vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=1 nf=6
++ ad=10.15 as=10.15 pd=72.03 ps=72.03
 * pair finger density at 4 I_u
 XMVD vcm_ref vcm_ref vcm_foot vss sky130_fd_pr__nfet_01v8 W=9 L=0.5 nf=4
 + ad=1.6312 as=1.6312 pd=12.7 ps=12.7
@@ -301,6 +279,59 @@ XMVIC vcm_foot pcas foot_feed_d vdd sky130_fd_pr__pfet_01v8 W=192 L=0.5 nf=24
 * 0.8 pF
 XCVR vcm_ref vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
+* replica drain voltage
+* An LVT diode hung from vcm_ref on two units puts rcas one Vsg below vcm_ref. Each
+* replica's LVT cascode runs at the same density, so the replica's load unit sees vcm_ref
+* on its drain, as the tank's loads do. A plain diode leg would sit 0.4 to 0.8 V lower and
+* carry up to 8 % more than the tank's loads (doc/failures.md).
+XMRF vcm_ref rcas rcas vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=2
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMRFT rcas nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* x load replica
+* A load unit feeds the sinks of x in their own mix, each sink at the tank's gate and
+* tail voltages: 8 units at the pair density (gyrator pair B and gm_in), 2 at the loss
+* element's, 1 of the negative resistor switched by narrow, and a quarter of the
+* conductance devices. The tank's fixed loads copy this leg at 0.89 of the sinks, so the
+* steered loads always add current.
+XMRX rx_drain pbias_x vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=0.5 nf=12
++ ad=17.4 as=20.3 pd=123.5 ps=144.1
+XMRXC pbias_x rcas rx_drain vdd sky130_fd_pr__pfet_01v8_lvt W=22 L=0.5 nf=11
++ ad=6.38 as=6.38 pd=27.48 ps=27.48
+XMRXA pbias_x vcm_ref rx_pair vss sky130_fd_pr__nfet_01v8 W=22.5 L=0.5 nf=3
++ ad=6.525 as=6.525 pd=31.16 ps=31.16
+XMRXAT rx_pair nbias vss vss sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
++ ad=9.28 as=9.28 pd=49.74 ps=49.74
+XMRXL pbias_x vcm_ref rx_loss vss sky130_fd_pr__nfet_01v8 W=2.06 L=0.5 nf=1
++ ad=0.597 as=0.597 pd=4.7 ps=4.7
+XMRXLT rx_loss nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRXN pbias_x vcm_ref rx_nr vss sky130_fd_pr__nfet_01v8 W=2.78 L=0.5 nf=1
++ ad=0.806 as=0.806 pd=6.14 ps=6.14
+XMRXNT rx_nr nbias rx_nr_sw vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the negative resistor's switch, scaled to one unit
+XMRXNS rx_nr_sw narrow vss vss sky130_fd_pr__nfet_01v8 W=2.74 L=0.15 nf=1
++ ad=0.795 as=0.795 pd=6.06 ps=6.06
+XMRXG pbias_x vcm_ref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCRX pbias_x vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+* y load replica
+* 4 pair units of gyrator pair A and a quarter of the conductance devices
+XMRY ry_drain pbias_y vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=5
++ ad=8.7 as=8.7 pd=61.74 ps=61.74
+XMRYC pbias_y rcas ry_drain vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=5
++ ad=2.9 as=2.9 pd=13.74 ps=13.74
+XMRYA pbias_y vcm_ref ry_pair vss sky130_fd_pr__nfet_01v8 W=11.25 L=0.5 nf=2
++ ad=3.2625 as=3.2625 pd=23.92 ps=23.92
+XMRYAT ry_pair nbias vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=2
++ ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMRYG pbias_y vcm_ref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCRY pbias_y vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
 * wire loads, estimates before layout
 Cwiref iref vss 20f
 Cwref ref_gate vss 10f
@@ -311,8 +342,9 @@ Cwp3 p3 vss 20f
 Cwn4 n4 vss 10f
 Cwp5 p5 vss 20f
 Cwnu nu vss 10f
-Cwpbias pbias vss 50f
-Cwpnr pnr vss 50f
+Cwpv pv vss 20f
+Cwpbx pbias_x vss 50f
+Cwpby pbias_y vss 50f
 Cwnbias nbias vss 80f
 Cwvcm vcm_ref vss 50f
 

@@ -1,8 +1,8 @@
 * danaif_core: active inductor and negative resistor, drawn as one cell
 * Junctions: ad = as = 0.29 W, pd = ps = 2 (W/nf + 0.29) ceil((nf + 1)/2). A unit is one
-* nbias copy (nfet W=4 L=1) or one pbias copy (pfet W=10 L=1), 11.5 uA at tt when trimmed.
+* nbias copy (nfet W=4 L=1), 11.5 uA at tt when trimmed.
 
-.subckt danaif_core xp xn yp yn nbias pbias pnr ctlx ctly narrow vdd vss
+.subckt danaif_core xp xn yp yn nbias pbias_x pbias_y ctlx ctly narrow vdd vss
 
 * x to y transconductor
 * W=45 L=0.5: 2.5 mS at gm/ID 12, ft 4 GHz, gm/gds 78
@@ -26,28 +26,42 @@ XML2 xn xn tl vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=17.1
 * 15.5 units, with the pair about 0.78 mS per side (Q_w 3.4)
 XMTL tl nbias vss vss sky130_fd_pr__nfet_01v8 W=62 L=1 nf=4 ad=17.98 as=17.98 pd=94.74 ps=94.74
 
+* common-mode conductance
+* A diode beside an equal cross-coupled device on each node: about 100 uS per side in
+* common mode and none in differential mode. It keeps the x-y ring through the tails
+* under 0.5 and puts the node's common-mode pole above the loops. Gates at vcm_ref
+* set 15 uA a device, which the replica legs in danaif_bias count.
+XMGX1 xp xp vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGX2 xp xn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGX3 xn xn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGX4 xn xp vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGY1 yp yp vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGY2 yp yn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGY3 yn yn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGY4 yn yp vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * x loads
-* 31 of the 38.25 units that pair B, the loss element and gm_in sink on each side
-XMPX1 xp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=310.0 L=1 nf=31 ad=89.9 as=89.9 pd=329.28 ps=329.28
-XMPX2 xn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=310.0 L=1 nf=31 ad=89.9 as=89.9 pd=329.28 ps=329.28
-* negative resistor share, 3.64 units, off in wide mode
-XMPR1 xp pnr vdd vdd sky130_fd_pr__pfet_01v8 W=36.4 L=1 nf=4 ad=10.556 as=10.556 pd=56.34 ps=56.34
-XMPR2 xn pnr vdd vdd sky130_fd_pr__pfet_01v8 W=36.4 L=1 nf=4 ad=10.556 as=10.556 pd=56.34 ps=56.34
-* steered by the x loop, 8 units carrying about 7
-XMSX1 xp ctlx vdd vdd sky130_fd_pr__pfet_01v8 W=80.0 L=1 nf=8 ad=23.2 as=23.2 pd=102.9 ps=102.9
-XMSX2 xn ctlx vdd vdd sky130_fd_pr__pfet_01v8 W=80.0 L=1 nf=8 ad=23.2 as=23.2 pd=102.9 ps=102.9
+* A load unit is pfet W=20 L=1, twice the first width, for 0.2 V of margin at ss_hot.
+* 41 fixed units on the x replica, 0.89 of what the sinks take in either mode
+XMPX1 xp pbias_x vdd vdd sky130_fd_pr__pfet_01v8 W=420 L=0.5 nf=42 ad=60.9 as=63.8 pd=432.2 ps=452.8
+XMPX2 xn pbias_x vdd vdd sky130_fd_pr__pfet_01v8 W=420 L=0.5 nf=42 ad=60.9 as=63.8 pd=432.2 ps=452.8
+* steered by the x loop, 8 units, about twice the 10 % share that balance needs. A
+* steered unit is pfet W=10 L=0.5, a quarter of the gate area, to keep the ctl pole high.
+XMSX1 xp ctlx vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMSX2 xn ctlx vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * y loads
-* 12 fixed and 4 steered units for the 16 that pair A sinks
-XMPY1 yp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=120.0 L=1 nf=12 ad=34.8 as=34.8 pd=144.06 ps=144.06
-XMPY2 yn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=120.0 L=1 nf=12 ad=34.8 as=34.8 pd=144.06 ps=144.06
-XMSY1 yp ctly vdd vdd sky130_fd_pr__pfet_01v8 W=40.0 L=1 nf=4 ad=11.6 as=11.6 pd=61.74 ps=61.74
-XMSY2 yn ctly vdd vdd sky130_fd_pr__pfet_01v8 W=40.0 L=1 nf=4 ad=11.6 as=11.6 pd=61.74 ps=61.74
+* 18 fixed units on the y replica, 0.9 of pair A and the conductance devices
+XMPY1 yp pbias_y vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8
+XMPY2 yn pbias_y vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8
+* steered by the y loop, 4 units
+XMSY1 yp ctly vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMSY2 yn ctly vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * tank capacitors, bottom plate on vss
-* 0.51 pF on x and 0.8 pF on y, so that both nodes carry about 1 pF with their devices
-XCX1 xp vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16
-XCX2 xn vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+* 0.42 pF on x and 0.8 pF on y, so that both nodes carry 1.02 pF with their devices
+XCX1 xp vss sky130_fd_pr__cap_mim_m3_1 W=14.5 L=14.5
+XCX2 xn vss sky130_fd_pr__cap_mim_m3_1 W=14.5 L=14.5
 XCY1 yp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XCY2 yn vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
@@ -60,12 +74,12 @@ CWYN yn vss 15f
 * negative resistor
 * cross-coupled pair
 * same density as the gyrator pairs, so that its gm tracks w0 C after trim
-* W=10.14 sets G_nr about 0.76 G_w (narrow bandwidth 28 MHz at tt)
-XMN1 xp xn tn vss sky130_fd_pr__nfet_01v8 W=10.14 L=0.5 nf=2 ad=2.941 as=2.941 pd=21.44 ps=21.44
-XMN2 xn xp tn vss sky130_fd_pr__nfet_01v8 W=10.14 L=0.5 nf=2 ad=2.941 as=2.941 pd=21.44 ps=21.44
+* W=11.4 sets G_nr against G_w for a narrow bandwidth near 29 MHz at tt
+XMN1 xp xn tn vss sky130_fd_pr__nfet_01v8 W=11.4 L=0.5 nf=2 ad=3.306 as=3.306 pd=23.96 ps=23.96
+XMN2 xn xp tn vss sky130_fd_pr__nfet_01v8 W=11.4 L=0.5 nf=2 ad=3.306 as=3.306 pd=23.96 ps=23.96
 * tail
-* 7.3 units, in the same ratio to the gyrator tail as the pair widths
-XMTN tn nbias sw vss sky130_fd_pr__nfet_01v8 W=29.1 L=1 nf=4 ad=8.439 as=8.439 pd=45.39 ps=45.39
+* 8.2 units, in the same ratio to the gyrator tail as the pair widths
+XMTN tn nbias sw vss sky130_fd_pr__nfet_01v8 W=32.8 L=1 nf=4 ad=9.512 as=9.512 pd=47.24 ps=47.24
 * mode switch at the tail's source, 20 mV drop at 85 uA
 XMSW sw narrow vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 * wire load, estimated
