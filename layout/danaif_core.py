@@ -39,6 +39,7 @@ TRUNK_WIDTH = 0.8
 TRUNK_PITCH = 1.4
 AXIS_GAP = 1.5          # first trunk off the axis
 BLOCK_GAP = 2.0
+WIDE_FINGER = 4.0
 
 
 class LayoutError(Exception):
@@ -215,8 +216,8 @@ def generate(kinds):
         script.append(f"load {name}\nbox 0 0 0 0\nset p [sky130::{model}_defaults]\n{settings}\n"
                       f"magic::gencell sky130::{model} device {{*}}$p\ngds write {name}.gds\n")
     (WORK / "devices.tcl").write_text("".join(script) + "quit -noprompt\n")
-    for name in kinds:
-        (WORK / f"{name}.gds").unlink(missing_ok=True)
+    for old in WORK.glob("*.gds"):
+        old.unlink()
     rc = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "devices.tcl"], cwd=WORK,
                          capture_output=True, text=True, timeout=600)
@@ -240,7 +241,11 @@ def device_kind(device, fingers):
     if device.model == MIM:
         return f"mim_w{device.w:g}_l{device.l:g}".replace(".", "p"), (MIM, {"w": device.w, "l": device.l})
     name = f"{device.model.split('__')[1]}_w{device.finger:g}_l{device.l:g}_nf{fingers}".replace(".", "p")
-    return name, (device.model, {"w": device.finger, "l": device.l, "nf": fingers, "guard": 1, "viagt": 100, "viagb": 100})
+    # Contacts and metal on half of a wide finger: full-length strips add about 20 fF at each x node
+    # through their sidewalls, and the straps need no more.
+    cover = 50 if device.finger >= WIDE_FINGER else 100
+    return name, (device.model, {"w": device.finger, "l": device.l, "nf": fingers, "guard": 1,
+                                 "viagt": 100, "viagb": 100, "viasrc": cover, "viadrn": cover})
 
 
 def boxes(cell, name):
@@ -304,6 +309,7 @@ class Drawing:
 
     def via(self, kind, x, y):
         cut, below, above, pad = VIAS[kind]
+        x, y = snap(x), snap(y)
         self.rect(kind, x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
         self.rect(below, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
         self.rect(above, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
@@ -350,13 +356,14 @@ def draw_row(drawing, shape, gates, strips, supply, x, y, flip, side):
     dx0, dy0, dx1, dy1 = placed.box(shape.diff)
     dummy = dummies(gates, strips)
 
-    # source and drain straps across the diffusion
+    # source and drain straps across the strips' metal
     nets = list(dict.fromkeys(strips))
-    pitch = (dy1 - dy0) / len(nets)
+    _, sy0, _, sy1 = placed.box(shape.strips[0])
+    pitch = (sy1 - sy0) / len(nets)
     if pitch < STRAP_PITCH:
         raise LayoutError(f"{shape.cell.name}: fingers of {dy1 - dy0:g} um are too narrow for {len(nets)} straps")
     for order, net in enumerate(nets):
-        level = dy0 + (order + 0.5) * pitch
+        level = sy0 + (order + 0.5) * pitch
         spots = [placed.cx(strip) for strip, owner in zip(shape.strips, strips) if owner == net]
         for spot in spots:
             drawing.via("via1", spot, level)
@@ -400,7 +407,7 @@ def draw_row(drawing, shape, gates, strips, supply, x, y, flip, side):
         ox0, _, ox1, _ = placed.box(shape.strips[0 if index == 0 else -1])
         level = pad_level(box, pad_side)
         drawing.rect("met1", min(ox0, px0), level - 0.16, max(ox1, px1), level + 0.16)
-        drawing.rect("met1", ox0, dy1 - 0.2 if pad_side == "top" else dy0 + 0.2, ox1, level)
+        drawing.rect("met1", ox0, sy1 - 0.2 if pad_side == "top" else sy0 + 0.2, ox1, level)
 
     # guard ring to the supply
     for ring_side, ring in shape.ring.items():
@@ -430,8 +437,19 @@ def lines_of(group):
     raise LayoutError(f"no rows for a {group.kind} group")
 
 
-def stacked(groups):
-    """Each group above the tails that feed it, n-channel and p-channel blocks apart."""
+def stacked(groups, sided):
+    """Row order in each block: groups on y only, on x and y, on x only, then the tails, each
+    followed by the tails that feed it, so that every tank trunk spans only its own rows."""
+    stems = sorted({net[:-1] for net in sided})
+
+    def rank(group):
+        touched = {net[:-1] for device in group.devices for net in device.nets if net in sided}
+        if group.kind == "single":
+            return len(stems) + 1
+        if touched == set(stems[-1:]):
+            return 0
+        return 1 if touched == set(stems) else 2
+
     singles = [group for group in groups if group.kind == "single"]
     blocks, seen = {NFET: [], PFET: []}, set()
 
@@ -444,13 +462,13 @@ def stacked(groups):
             if tail.devices[0].drain == group.devices[0].source:
                 visit(tail)
 
-    for group in [group for group in groups if group.kind in ("pair", "quad", "mirrored")] + singles:
+    for group in sorted((group for group in groups if group.kind != "capacitors"), key=rank):
         visit(group)
     return blocks[NFET], blocks[PFET]
 
 
-def main():
-    ports, devices = read_netlist(NETLIST)
+def main(netlist=NETLIST):
+    ports, devices = read_netlist(netlist)
     check_sizes(devices)
     GDS.unlink(missing_ok=True)
     nets = sorted({net for device in devices for net in device.nets}, key=lambda net: (net not in SUPPLY.values(), net))
@@ -459,7 +477,7 @@ def main():
     for stem in pairs:
         sided[stem + "p"], sided[stem + "n"] = stem + "n", stem + "p"
     groups = grouped(devices, sided)
-    nmos, pmos = stacked(groups)
+    nmos, pmos = stacked(groups, sided)
     caps = [group for group in groups if group.kind == "capacitors"]
 
     # one Magic cell for every distinct row device and capacitor
@@ -529,7 +547,11 @@ def main():
             extent[net][1] = bar + 0.5
     units = [[net, sided[net]] for net in sided if net.endswith("p")]
     units.sort(key=lambda unit: unit[0] not in links or -links[unit[0]])
-    others = sorted(([net] for net in paired), key=lambda unit: extent[unit[0]][0])
+    # vss runs between neighbouring tank trunks as a shield, so x and y couple only through the devices
+    shield = [SUPPLY[NFET]]
+    for index in range(len(units) - 1, 0, -1):
+        units.insert(index, shield)
+    others = sorted(([net] for net in paired if [net] not in units), key=lambda unit: extent[unit[0]][0])
     slots = []
     for unit in units + others:
         low, high = min(extent[net][0] for net in unit), max(extent[net][1] for net in unit)
@@ -585,7 +607,7 @@ def main():
     library.write_gds(str(GDS))
 
     # the schematic that LVS compares: this cell without its estimated wire loads
-    (WORK / f"{CELL}.spice").write_text(re.sub(r"(?im)^cw\S*\s.*\n", "", NETLIST.read_text()))
+    (WORK / f"{CELL}.spice").write_text(re.sub(r"(?im)^cw\S*\s.*\n", "", netlist.read_text()))
     (x0, y0), (x1, y1) = drawing.cell.bounding_box()
     print(f"{GDS.relative_to(ROOT)}: {len(devices)} devices, {x1 - x0:.1f} by {y1 - y0:.1f} um")
 
@@ -596,6 +618,6 @@ def row_height(shape):
 
 if __name__ == "__main__":
     try:
-        main()
+        main(*map(Path, sys.argv[1:2]))
     except LayoutError as error:
         sys.exit(f"danaif_core layout: {error}")
