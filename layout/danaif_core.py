@@ -35,7 +35,7 @@ GRID = 0.005
 STRAP = 0.37            # met2 strap height, the via2 pad
 STRAP_PITCH = 0.51      # strap height plus met2 spacing
 ROW_GAP = 0.6
-TRUNK_WIDTH = 0.8
+TRUNK_WIDTH = {"vss": 0.8, "vdd": 0.8}   # others 0.4: a trunk's fringe is most of its capacitance
 TRUNK_PITCH = 1.4
 AXIS_GAP = 1.5          # first trunk off the axis
 BLOCK_GAP = 2.0
@@ -575,8 +575,9 @@ def main(netlist=NETLIST):
 
     for net, spots in drawing.trunks.items():
         low, high = extent[net]
+        half = TRUNK_WIDTH.get(net, 0.4) / 2
         for x in spots:
-            drawing.rect("met3", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
+            drawing.rect("met3", x - half, low, x + half, high)
         if net in ports:
             drawing.label("met3", net, spots[0], (low + high) / 2)
     missing = [port for port in ports if port not in drawing.trunks]
