@@ -31,6 +31,9 @@ trimsweep:
 qbudget:
 	$(PYTHON) -m danaif.qbudget
 
+cmbudget:
+	$(PYTHON) -m danaif.cmbudget
+
 response:
 	$(PYTHON) -m danaif.response --corner tt --plot doc/response_tt.png
 

@@ -8,8 +8,6 @@ the same break, one with a series voltage and one with a shunt current.
 import re
 import sys
 
-import numpy as np
-
 from danaif import measure
 from danaif.filterbench import ROOT, Setup, circuit
 
@@ -84,7 +82,7 @@ def main():
             for code in (0, 31):
                 freq, gain = loop_gain(setup, loop, narrow, code)
                 margin = measure.phase_margin(freq, gain)
-                crossing = freq[np.argmax(np.abs(gain) < 1)]
+                crossing = measure.crossover(freq, gain)
                 mode = "narrow" if narrow else "wide"
                 print(f"pm_{loop}_{mode}_code{code}_deg = {margin:.2f}")
                 print(f"ugf_{loop}_{mode}_code{code}_mhz = {crossing / 1e6:.3f}")

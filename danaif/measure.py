@@ -348,6 +348,23 @@ def phase_margin(freq, loop_gain):
     return float(180 + crossing)
 
 
+def crossover(freq, loop_gain):
+    """Frequency in Hz where |T| first falls through 1, interpolated in (log f, log |T|)."""
+    freq, loop_gain = _sweep(freq, loop_gain, minimum=2)
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] < 1:
+        raise MeasurementError(f"|T| = {magnitude[0]:.4g} < 1 at the first point, no crossover in the sweep")
+    below = np.flatnonzero(magnitude < 1)
+    if below.size == 0:
+        raise MeasurementError(f"|T| stays at or above 1 up to {freq[-1]:.6g} Hz, no crossover in the sweep")
+    k = int(below[0])
+    if magnitude[k] == 0:
+        raise MeasurementError(f"|T| is zero at {freq[k]:.6g} Hz")
+    y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
+    x0, x1 = math.log10(freq[k - 1]), math.log10(freq[k])
+    return float(10 ** (x0 + (x1 - x0) * (-y0) / (y1 - y0)))
+
+
 def compression_point(p_dbm, gain_db, drop=1.0):
     """Input power where the gain has fallen drop dB below its small-signal value gain_db[0]."""
     p_dbm = _vector("p_dbm", p_dbm)

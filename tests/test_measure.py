@@ -549,3 +549,42 @@ def test_wrdata_bad_rows_raise(tmp_path, text):
 def test_wrdata_vector_count_must_be_positive():
     with pytest.raises(MeasurementError):
         measure.read_wrdata(CASES / "tran_rc.dat", 0)
+
+
+# Loop crossover
+
+def test_crossover_of_one_pole_loop():
+    # T = 100 / (1 + j f / 10 kHz) falls through 1 at 10 kHz sqrt(100^2 - 1)
+    freq = log_sweep(10, 1e9, 40)
+    loop = 100 / (1 + 1j * freq / 1e4)
+    assert measure.crossover(freq, loop) == pytest.approx(1e4 * np.sqrt(100 ** 2 - 1), rel=2e-3)
+
+
+def test_crossover_takes_first_crossing():
+    freq = log_sweep(1e3, 1e9, 50)
+    decades = np.log10(freq / 1e3)
+    level = np.where(decades <= 2, 1 - decades, np.where(decades <= 3.5, 2 * decades - 5, 9 - 2 * decades))
+    loop = 10 ** level * np.exp(-1j * np.radians(60))
+    assert measure.crossover(freq, loop) == pytest.approx(1e4, rel=1e-6)
+    assert measure.crossover(freq[freq > 1e6], loop[freq > 1e6]) == pytest.approx(10 ** 7.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("loop", [
+    np.full(100, 0.5 + 0j),
+    np.full(100, 5.0 + 0j),
+])
+def test_crossover_needs_a_crossing(loop):
+    with pytest.raises(measure.MeasurementError):
+        measure.crossover(log_sweep(10, 1e9, 12)[:100], loop)
+
+
+def test_crossover_refuses_garbled_input():
+    freq = log_sweep(10, 1e9, 20)
+    loop = 100 / (1 + 1j * freq / 1e4)
+    loop[5] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.crossover(freq, loop)
+    with pytest.raises(measure.MeasurementError):
+        measure.crossover(freq[::-1], loop[::-1])
+    with pytest.raises(measure.MeasurementError):
+        measure.crossover([], [])

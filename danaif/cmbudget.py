@@ -1,0 +1,269 @@
+"""Common-mode budget of both node pairs (make cmbudget).
+
+For each corner, code (0, trimmed, 31) and mode it prints the steered share that balance uses
+and the share the loop can reach, the x-y ring gain and each node's common-mode pole with both
+loops held open, the tail and load saturation margins, and each loop's unity gain, phase margin
+and slew. A failed simulation or an unreadable value stops it with a non-zero exit.
+"""
+
+import argparse
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from bench.cmfb import loop_gain
+from danaif import kit, measure
+from danaif.filterbench import ROOT, Setup, circuit, trimmed_code
+from danaif.spice import SimulationError
+
+NFET = "msky130_fd_pr__nfet_01v8"
+PFET = "msky130_fd_pr__pfet_01v8"
+LOOPS = {"x": "xcmx", "y": "xcmy"}
+
+# instance paths in the flat filter
+DEVICES = {
+    "fixed_x": ("xcore.xmpx1", PFET), "steered_x": ("xcore.xmsx1", PFET),
+    "fixed_y": ("xcore.xmpy1", PFET), "steered_y": ("xcore.xmsy1", PFET),
+    "tail_a": ("xcore.xmta", NFET), "tail_b": ("xcore.xmtb", NFET), "tail_loss": ("xcore.xmtl", NFET),
+    "source_x": ("xcmx.xms2", PFET), "source_y": ("xcmy.xms2", PFET),
+    "sink_x": ("xcmx.xmt2", NFET), "sink_y": ("xcmy.xmt2", NFET),
+}
+PARAMS = ("id", "vds", "vdsat")
+NODES = ("vcm_ref", "xp", "xn", "yp", "yn", "xcmx.amp", "xcmy.amp")
+
+RING_STEP = 1e-3
+HEADROOM = 0.2
+POLE_SWEEP = (1e5, 1e9)
+
+
+def flat_filter(hold=False, ring=False):
+    """The top level's body, optionally with both loops held open and pair A's gates held."""
+    text = (ROOT / "spice" / "danaif.spice").read_text()
+    match = re.search(r"^\.subckt danaif .*?$(.*?)^\.ends", text, re.S | re.M)
+    if not match:
+        raise RuntimeError("no .subckt danaif in spice/danaif.spice")
+    body = match.group(1)
+    if hold:
+        for loop, instance in LOOPS.items():
+            body, count = re.subn(rf"^({instance}\s.*\s)danaif_cmfb\s*$",
+                                  rf"\1danaif_cmfb_open hold={{hold_{loop}}}", body, flags=re.M | re.I)
+            if count != 1:
+                raise RuntimeError(f"instance {instance} of danaif_cmfb not found")
+    if ring:
+        body, count = re.subn(r"^(Xcore\s.*\s)danaif_core\s*$", r"\1danaif_core_ring", body, flags=re.M)
+        if count != 1:
+            raise RuntimeError("instance Xcore of danaif_core not found")
+    return body
+
+
+def open_cells(netlist_text):
+    """danaif_cmfb with its level shifter's gate on a held source, and danaif_core with pair A's
+    gates on held sources, appended to the leaf netlist."""
+    cmfb = re.search(r"^\.subckt danaif_cmfb (.*?)$(.*?)^\.ends.*?$", netlist_text, re.S | re.M | re.I)
+    core = re.search(r"^\.subckt danaif_core (.*?)$(.*?)^\.ends.*?$", netlist_text, re.S | re.M | re.I)
+    if not cmfb or not core:
+        raise RuntimeError("danaif_cmfb or danaif_core missing from the netlist")
+    body, count = re.subn(r"^(XMLS\s+\S+\s+)amp(\s)", r"\1held\2", cmfb.group(2), flags=re.M | re.I)
+    if count != 1:
+        raise RuntimeError("XMLS with its gate on amp not found in danaif_cmfb")
+    held = (f".subckt danaif_cmfb_open {cmfb.group(1)} hold=1 inject_amp=0\n{body}"
+            "Vhold held vss dc {hold}\nIamp vss amp dc 0 ac {inject_amp}\n.ends danaif_cmfb_open\n")
+    ring = core.group(2)
+    for device, node in (("XMA1", "xp"), ("XMA2", "xn")):
+        ring, count = re.subn(rf"^({device}\s+\S+\s+){node}(\s)", rf"\1{node}_held\2", ring, flags=re.M)
+        if count != 1:
+            raise RuntimeError(f"{device} with its gate on {node} not found in danaif_core")
+    ring += ("Vgp xp_held vss dc {gate_p}\nVgn xn_held vss dc {gate_n}\n")
+    ring_cell = f".subckt danaif_core_ring {core.group(1)}\n{ring}.ends danaif_core_ring\n"
+    return netlist_text + held + ring_cell
+
+
+def read(out, names):
+    found = {}
+    for name in names:
+        pattern = re.escape(name.lower()) + r"\s*=\s*([-+0-9.eE]+)"
+        match = re.search(pattern, out.lower())
+        if not match:
+            raise SimulationError(f"no value for {name} in ngspice output")
+        found[name] = float(match.group(1))
+    return found
+
+
+def probes():
+    return [f"@m.{path}.{model}[{param}]" for path, model in DEVICES.values() for param in PARAMS]
+
+
+def device(values, key, param):
+    path, model = DEVICES[key]
+    return values[f"@m.{path}.{model}[{param}]"]
+
+
+def closed_point(setup, code, narrow):
+    quiet = "Vsp sp vss 0\nVsn sn vss 0"
+    names = [f"v({node})" for node in NODES] + probes()
+    control = ".control\nset num_threads=1\nop\n" + "\n".join(f"print {n}" for n in names) + "\n.endc\n.end\n"
+    out = setup.run(circuit(setup, code, narrow, source=quiet, dut=flat_filter()) + control, "cmbudget_op")
+    return read(out, names)
+
+
+def open_deck(setup, code, narrow, point, cells, params, analysis, ring=False):
+    quiet = "Vsp sp vss 0\nVsn sn vss 0"
+    levels = {"hold_x": point["v(xcmx.amp)"], "hold_y": point["v(xcmy.amp)"],
+              "gate_p": point["v(xp)"], "gate_n": point["v(xn)"], "inject_amp": 0}
+    levels.update(params)
+    text = circuit(setup, code, narrow, source=quiet, dut=flat_filter(hold=True, ring=ring))
+    text = text.replace(f".include {setup.netlist}", f".include {cells}")
+    return text + "".join(f".param {k}={v:.9g}\n" for k, v in levels.items()) + analysis
+
+
+def ring_gain(setup, code, narrow, point, cells):
+    """DC gain around x, pair A, y, pair B and back to x, both loops held."""
+    cm = []
+    for step in (0.0, RING_STEP):
+        params = {"gate_p": point["v(xp)"] + step, "gate_n": point["v(xn)"] + step}
+        analysis = ".control\nset num_threads=1\nop\nprint v(xp) v(xn)\n.endc\n.end\n"
+        out = setup.run(open_deck(setup, code, narrow, point, cells, params, analysis, ring=True), "cmbudget_ring")
+        values = read(out, ["v(xp)", "v(xn)"])
+        cm.append((values["v(xp)"] + values["v(xn)"]) / 2)
+    return (cm[1] - cm[0]) / RING_STEP
+
+
+def node_pole(setup, code, narrow, point, cells, node):
+    """-3 dB frequency of the node pair's common-mode impedance with both loops held."""
+    start, stop = POLE_SWEEP
+    analysis = f"""Icm1 vss {node}p dc 0 ac 0.5
+Icm2 vss {node}n dc 0 ac 0.5
+.control
+set num_threads=1
+ac dec 40 {start:g} {stop:g}
+wrdata pole.dat (v({node}p)+v({node}n))/2
+.endc
+.end
+"""
+    setup.run(open_deck(setup, code, narrow, point, cells, {}, analysis), "cmbudget_pole")
+    freq, (impedance,) = measure.read_wrdata(setup.workdir / "pole.dat", 1, complex=True)
+    magnitude = np.abs(impedance)
+    below = np.flatnonzero(magnitude < magnitude[0] / np.sqrt(2))
+    if below.size == 0:
+        raise SimulationError(f"{node} common-mode impedance does not fall by 3 dB below {stop:g} Hz")
+    return freq[below[0]]
+
+
+def amp_capacitance(setup, code, narrow, point, cells, loop):
+    """Capacitance at the amplifier output, from its impedance at 100 MHz with the loop held."""
+    analysis = f"""
+.control
+set num_threads=1
+ac lin 2 100meg 101meg
+wrdata amp.dat v({LOOPS[loop]}.amp)
+.endc
+.end
+"""
+    text = open_deck(setup, code, narrow, point, cells, {}, analysis)
+    text = text.replace(f"hold={{hold_{loop}}}", f"hold={{hold_{loop}}} inject_amp=1")
+    setup.run(text, "cmbudget_cap")
+    freq, (impedance,) = measure.read_wrdata(setup.workdir / "amp.dat", 1, complex=True)
+    if impedance[0].imag >= 0:
+        raise SimulationError(f"{LOOPS[loop]}.amp is not capacitive at 100 MHz")
+    return -1 / (2 * np.pi * freq[0] * impedance[0].imag)
+
+
+def reach(setup, code, narrow, point, cells, loop):
+    """Steered current with the amplifier output at its upper end and the nodes where they were."""
+    node = "x" if loop == "x" else "y"
+    params = {f"hold_{loop}": setup.vdd - HEADROOM}
+    hold = (f"Vkp {node}p vss dc {point[f'v({node}p)']:.9g}\n"
+            f"Vkn {node}n vss dc {point[f'v({node}n)']:.9g}\n")
+    probe = f"@m.{DEVICES['steered_' + node][0]}.{PFET}[id]"
+    analysis = hold + f".control\nset num_threads=1\nop\nprint {probe}\n.endc\n.end\n"
+    out = setup.run(open_deck(setup, code, narrow, point, cells, params, analysis), "cmbudget_reach")
+    return abs(read(out, [probe])[probe])
+
+
+def case(setup, code, narrow, cells):
+    point = closed_point(setup, code, narrow)
+    row = {"code": code, "mode": "narrow" if narrow else "wide"}
+    for node in ("x", "y"):
+        fixed = abs(device(point, f"fixed_{node}", "id"))
+        steered = abs(device(point, f"steered_{node}", "id"))
+        row[f"used_{node}"] = steered / (fixed + steered)
+        row[f"reach_{node}"] = reach(setup, code, narrow, point, cells, node) / (fixed + steered)
+        row[f"error_{node}_mv"] = 1e3 * ((point[f"v({node}p)"] + point[f"v({node}n)"]) / 2 - point["v(vcm_ref)"])
+        row[f"pole_{node}_mhz"] = node_pole(setup, code, narrow, point, cells, node) / 1e6
+        margin = abs(device(point, f"fixed_{node}", "vds")) - abs(device(point, f"fixed_{node}", "vdsat"))
+        row[f"load_{node}_v"] = margin
+    for tail in ("tail_a", "tail_b", "tail_loss"):
+        row[tail + "_v"] = device(point, tail, "vds") - device(point, tail, "vdsat")
+    row["ring"] = ring_gain(setup, code, narrow, point, cells)
+    for loop in LOOPS:
+        freq, gain = loop_gain(setup, loop, narrow, code)
+        row[f"ugf_{loop}_mhz"] = measure.crossover(freq, gain) / 1e6
+        row[f"pm_{loop}_deg"] = measure.phase_margin(freq, gain)
+        current = min(abs(device(point, f"source_{loop}", "id")), abs(device(point, f"sink_{loop}", "id")))
+        row[f"slew_{loop}_v_us"] = current / amp_capacitance(setup, code, narrow, point, cells, loop) / 1e6
+    return row
+
+
+def corner_rows(corner, out):
+    setup = Setup.local(corner, out / corner)
+    cells = setup.workdir / "open_cells.spice"
+    cells.write_text(open_cells(setup.netlist.read_text()))
+    code, _ = trimmed_code(setup)
+    rows = []
+    for test_code in sorted({0, code, 31}):
+        for narrow in (True, False):
+            row = case(setup, test_code, narrow, cells)
+            row["corner"] = corner
+            row["trimmed"] = test_code == code
+            rows.append(row)
+    return rows
+
+
+COLUMNS = [
+    ("Corner", "corner", "{}"), ("Code", "code", "{}"), ("Mode", "mode", "{}"),
+    ("x used", "used_x", "{:+.1%}"), ("x reach", "reach_x", "{:.1%}"),
+    ("y used", "used_y", "{:+.1%}"), ("y reach", "reach_y", "{:.1%}"),
+    ("x error (mV)", "error_x_mv", "{:+.1f}"), ("y error (mV)", "error_y_mv", "{:+.1f}"),
+    ("Ring", "ring", "{:+.3f}"),
+    ("x pole (MHz)", "pole_x_mhz", "{:.1f}"), ("y pole (MHz)", "pole_y_mhz", "{:.1f}"),
+    ("Tail A (V)", "tail_a_v", "{:+.3f}"), ("Tail B (V)", "tail_b_v", "{:+.3f}"),
+    ("Loss tail (V)", "tail_loss_v", "{:+.3f}"),
+    ("x load (V)", "load_x_v", "{:+.3f}"), ("y load (V)", "load_y_v", "{:+.3f}"),
+    ("x UGF (MHz)", "ugf_x_mhz", "{:.2f}"), ("y UGF (MHz)", "ugf_y_mhz", "{:.2f}"),
+    ("x PM (deg)", "pm_x_deg", "{:.1f}"), ("y PM (deg)", "pm_y_deg", "{:.1f}"),
+    ("x slew (V/us)", "slew_x_v_us", "{:.1f}"), ("y slew (V/us)", "slew_y_v_us", "{:.1f}"),
+]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corners", nargs="+", default=list(kit.CORNERS))
+    parser.add_argument("--out", type=Path, default=Path("build/cmbudget"))
+    parser.add_argument("--jobs", type=int, default=3)
+    args = parser.parse_args(argv)
+
+    with ProcessPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(corner_rows, args.corners, [args.out] * len(args.corners)))
+    rows = [row for rows in results for row in rows]
+
+    print("| " + " | ".join(title for title, _, _ in COLUMNS) + " |")
+    print("|" + "---|" * len(COLUMNS))
+    for row in rows:
+        cells = []
+        for _, key, fmt in COLUMNS:
+            text = fmt.format(row[key])
+            cells.append(f"**{text}**" if key == "code" and row["trimmed"] else text)
+        print("| " + " | ".join(cells) + " |")
+
+    ugf = [row[f"ugf_{loop}_mhz"] for row in rows for loop in LOOPS]
+    print(f"\nUnity gain spread: {min(ugf):.2f} to {max(ugf):.2f} MHz, {max(ugf) / min(ugf):.2f} to 1")
+    print(f"Largest ring gain: {max(row['ring'] for row in rows):+.3f}")
+    print(f"Least reach over use: {min(row[f'reach_{n}'] / row[f'used_{n}'] for row in rows for n in 'xy'):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
