@@ -20,6 +20,7 @@ UNIT_CURRENT = 11.5e-6
 BIAS = [
     ("nbias", "nb"),      # nfet diode, one nbias copy
     ("pbias", "pb"),      # pfet diode, one load unit
+    ("pnr", "pb"),        # load share of the negative resistor
     ("ctl", "pb"),        # steered loads at the fixed loads' bias
     ("narrow", "vdd"),    # negative resistor on
     ("vdd", "vdd"),

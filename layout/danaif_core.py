@@ -1,4 +1,4 @@
-"""Draws danaif_core from spice/danaif_core.spice: Magic's kit devices in matched rows, wired by straps."""
+"""Draws danaif_core from its netlist, with Magic's kit devices in matched rows and straight straps."""
 
 import math
 import os
@@ -23,19 +23,37 @@ MIM_MAXIMUM = 30.0
 SUPPLY = {NFET: "vss", PFET: "vdd"}
 
 LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "poly": (66, 20), "li": (67, 20),
-    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
 }
 LABEL_TYPE = 5
-# cut size, then the pad drawn on the metal below and above
+# cut, the metals below and above, and the square pad drawn on both
 VIAS = {"via1": (0.15, "met1", "met2", 0.32), "via2": (0.2, "met2", "met3", 0.37), "via3": (0.2, "met3", "met4", 0.38)}
+
+# Placement groups by instance-name prefix, the longest match winning. The n-channel rows stack down
+# from the n-well in this order, each followed by the tails that feed it, and the p-channel rows stack
+# up in it. Rows on y come first, so that each tank trunk spans only its own rows.
+GROUPS = [
+    ("XMGY", "pair"),       # common-mode conductance on y, a diode pair beside a cross-coupled pair
+    ("XMA", "pair"),        # gyrator, x to y
+    ("XMB", "pair"),        # gyrator, y crossed back to x
+    ("XML", "pair"),        # loss element
+    ("XMGX", "pair"),       # common-mode conductance on x
+    ("XMN", "quad"),        # negative resistor
+    ("XMT", "single"),      # tails
+    ("XMSW", "single"),     # mode switch
+    ("XMP", "mirrored"),    # fixed loads
+    ("XMS", "mirrored"),    # steered loads
+    ("XC", "capacitors"),   # tank capacitors
+]
 
 GRID = 0.005
 STRAP = 0.37            # met2 strap height, the via2 pad
 STRAP_PITCH = 0.51      # strap height plus met2 spacing
 ROW_GAP = 0.6
-TRUNK_WIDTH = {"vss": 0.8, "vdd": 0.8}   # others 0.4: a trunk's fringe is most of its capacitance
+TRUNK_WIDTH = {"vss": 0.8, "vdd": 0.8}   # signal trunks 0.4, as fringe is most of their capacitance
 TRUNK_PITCH = 1.4
 AXIS_GAP = 1.5          # first trunk off the axis
 BLOCK_GAP = 2.0
@@ -124,9 +142,9 @@ def read_netlist(path):
 def check_sizes(devices):
     for device in devices:
         width, length = MINIMUM[device.model]
-        size = device.finger if device.model != MIM else device.w
+        size, what = (device.w, "W") if device.model == MIM else (device.finger, "W/nf")
         if size < width or device.l < length:
-            raise LayoutError(f"{device.name}: W/nf={size:g} L={device.l:g} is below the kit's minimum {width:g}/{length:g}")
+            raise LayoutError(f"{device.name}: {what}={size:g} L={device.l:g} is below the kit's minimum {width:g}/{length:g}")
         if device.model == MIM and max(device.w, device.l) > MIM_MAXIMUM:
             raise LayoutError(f"{device.name}: a MIM side over {MIM_MAXIMUM:g} um must be split in the netlist")
         if device.model != MIM and device.nets[3] != SUPPLY[device.model]:
@@ -151,34 +169,41 @@ def left_first(pair, sided):
     return pair if first.endswith("p") else pair[::-1]
 
 
+def role(device):
+    matches = [(prefix, kind) for prefix, kind in GROUPS if device.name.upper().startswith(prefix)]
+    if not matches:
+        raise LayoutError(f"{device.name}: no placement group in GROUPS matches it")
+    return max(matches, key=lambda match: len(match[0]))
+
+
 def grouped(devices, sided):
-    """Matched pairs are the devices whose nets are each other's mirror image, p nets for n nets."""
+    """The groups in table order. Partners are the devices whose nets mirror each other, p for n."""
     taken, groups = set(), []
-    for device in devices:
-        if device.name in taken:
-            continue
-        image = image_of(device.nets, sided)
-        if image == device.nets:
-            taken.add(device.name)
-            if device.model == MIM:
-                raise LayoutError(f"{device.name}: a MIM needs a mirror partner to be placed symmetrically")
-            groups.append(Group("single", [device]))
-            continue
-        partners = [other for other in devices if other.name not in taken and other.nets == image
-                    and (other.model, other.w, other.l, other.nf) == (device.model, device.w, device.l, device.nf)]
-        if not partners:
-            raise LayoutError(f"{device.name}: no device of the same size mirrors it, so it has no symmetric place")
-        partner = partners[0]
-        taken |= {device.name, partner.name}
-        pair = left_first([device, partner], sided)
-        if device.model == MIM:
-            groups.append(Group("capacitors", pair))
-        elif device.model == PFET or device.source != partner.source:
-            groups.append(Group("mirrored", pair))
-        elif device.gate == partner.drain and partner.gate == device.drain and device.nf % 2 == 0:
-            groups.append(Group("quad", pair))
-        else:
-            groups.append(Group("pair", pair))
+    for prefix, kind in GROUPS:
+        for device in devices:
+            if device.name in taken or role(device) != (prefix, kind):
+                continue
+            image = image_of(device.nets, sided)
+            if kind == "single":
+                if image != device.nets:
+                    raise LayoutError(f"{device.name}: a single row sits on the axis, so its nets must be their own mirror")
+                taken.add(device.name)
+                groups.append(Group(kind, [device]))
+                continue
+            partners = [other for other in devices if other.name not in taken and other.nets == image and other is not device
+                        and (other.model, other.w, other.l, other.nf) == (device.model, device.w, device.l, device.nf)]
+            if not partners:
+                raise LayoutError(f"{device.name}: no device of the same size mirrors it, so it has no symmetric place")
+            first, second = pair = left_first([device, partners[0]], sided)
+            taken |= {first.name, second.name}
+            crossed = first.gate == second.drain and second.gate == first.drain
+            if kind in ("pair", "quad") and first.source != second.source:
+                raise LayoutError(f"{first.name} and {second.name} share no source, so they can't be interleaved")
+            if kind == "quad" and (not crossed or first.nf % 2):
+                raise LayoutError(f"{first.name} and {second.name}: a quad needs a cross-coupled pair with even nf")
+            if (kind == "capacitors") != (device.model == MIM):
+                raise LayoutError(f"{device.name}: {device.model} can't be placed as {kind}")
+            groups.append(Group(kind, pair))
     return groups
 
 
@@ -437,19 +462,8 @@ def lines_of(group):
     raise LayoutError(f"no rows for a {group.kind} group")
 
 
-def stacked(groups, sided):
-    """Row order in each block: groups on y only, on x and y, on x only, then the tails, each
-    followed by the tails that feed it, so that every tank trunk spans only its own rows."""
-    stems = sorted({net[:-1] for net in sided})
-
-    def rank(group):
-        touched = {net[:-1] for device in group.devices for net in device.nets if net in sided}
-        if group.kind == "single":
-            return len(stems) + 1
-        if touched == set(stems[-1:]):
-            return 0
-        return 1 if touched == set(stems) else 2
-
+def stacked(groups):
+    """The two blocks in table order, each group followed by the tails that feed it."""
     singles = [group for group in groups if group.kind == "single"]
     blocks, seen = {NFET: [], PFET: []}, set()
 
@@ -462,96 +476,49 @@ def stacked(groups, sided):
             if tail.devices[0].drain == group.devices[0].source:
                 visit(tail)
 
-    for group in sorted((group for group in groups if group.kind != "capacitors"), key=rank):
-        visit(group)
+    for group in groups:
+        if group.kind != "capacitors":
+            visit(group)
     return blocks[NFET], blocks[PFET]
 
 
-def main(netlist=NETLIST):
-    ports, devices = read_netlist(netlist)
-    check_sizes(devices)
-    GDS.unlink(missing_ok=True)
-    nets = sorted({net for device in devices for net in device.nets}, key=lambda net: (net not in SUPPLY.values(), net))
-    pairs = {net[:-1]: net for net in nets if net[-1] in "pn" and net[:-1] + "p" in nets and net[:-1] + "n" in nets}
+def tank_pairs(nets):
+    """Each p net of a node pair mapped to its n net and back (xp and xn, yp and yn)."""
     sided = {}
-    for stem in pairs:
-        sided[stem + "p"], sided[stem + "n"] = stem + "n", stem + "p"
-    groups = grouped(devices, sided)
-    nmos, pmos = stacked(groups, sided)
-    caps = [group for group in groups if group.kind == "capacitors"]
-
-    # one Magic cell for every distinct row device and capacitor
-    kinds = dict(device_kind(device, len(gates)) for group in nmos + pmos
-                 for line in lines_of(group) for device, gates, *_ in line)
-    kinds.update(device_kind(group.devices[0], 1) for group in caps)
-    cells = generate(kinds)
-    shapes = {}
-
-    def shape_of(device, fingers):
-        name = device_kind(device, fingers)[0]
-        if name not in shapes:
-            shapes[name] = mos_shape(cells[name], fingers)
-        return shapes[name]
-
-    drawing = Drawing()
-
-    def place(block, y, direction):
-        for group in block:
-            for line in lines_of(group):
-                height = max(row_height(shape_of(device, len(gates))) for device, gates, *_ in line)
-                y += direction * height / 2
-                for device, gates, strips, side in line:
-                    shape = shape_of(device, len(gates))
-                    half = (shape.box[2] - shape.box[0]) / 2
-                    x = {"both": 0.0, "left": -(AXIS_GAP / 2 + half), "right": AXIS_GAP / 2 + half}[side]
-                    draw_row(drawing, shape, gates, strips, SUPPLY[device.model], x, y, side == "right", side)
-                y += direction * (height / 2 + ROW_GAP)
-        return y
-
-    # n-channel rows down from zero, then bus lines for nets that only the halves use, then the n-well block
-    place(nmos, 0.0, -1)
-    paired = [net for net in nets if net not in sided]
-    centred = {net for net, *_, side in drawing.straps if side == "both"}
-    y = BLOCK_GAP
-    for net in paired:
-        if net not in centred:
-            drawing.strap(net, y, 0.0, 0.0, "both")
-            y += STRAP_PITCH + 0.2
-    well = [y + BLOCK_GAP]
-    first_well = len(drawing.cell.references)
-    well.append(place(pmos, well[0], 1) - ROW_GAP)
-    if pmos:
-        references = drawing.cell.references[first_well:]
-        drawing.rect("nwell", min(ref.bounding_box()[0][0] for ref in references), well[0] - 0.2,
-                     max(ref.bounding_box()[1][0] for ref in references), well[1] + 0.2)
-
-    # each tank node rises to a met4 link under its capacitor, outer capacitors lower
-    links = {}
-    for index, group in enumerate(caps):
-        for device in group.devices:
-            if device.nets[0] not in sided or device.nets[1] != SUPPLY[NFET]:
-                raise LayoutError(f"{device.name}: a tank capacitor runs from a tank node to {SUPPLY[NFET]}")
-            links[device.nets[0]] = well[1] + BLOCK_GAP + (len(caps) - 1 - index) * 1.6
-    bar = well[1] + BLOCK_GAP + len(caps) * 1.6
-
-    # trunk extents, then slots off the axis: tank nodes innermost, the rest packed where they don't overlap
-    extent = {}
     for net in nets:
-        levels = [level for name, level, *_ in drawing.straps if name == net]
-        if not levels:
-            raise LayoutError(f"net {net} reaches no row")
-        extent[net] = [min(levels) - 0.4, max(levels) + 0.4]
-        if net in links:
-            extent[net][1] = links[net] + 0.2
-        if net == SUPPLY[NFET] and caps:
-            extent[net][1] = bar + 0.5
-    units = [[net, sided[net]] for net in sided if net.endswith("p")]
-    units.sort(key=lambda unit: unit[0] not in links or -links[unit[0]])
-    # vss runs between neighbouring tank trunks as a shield, so x and y couple only through the devices
-    shield = [SUPPLY[NFET]]
+        stem = net[:-1]
+        if net.endswith("p") and stem + "n" in nets:
+            sided[net], sided[stem + "n"] = stem + "n", net
+    return sided
+
+
+def stack(drawing, block, y, direction, shape_of):
+    """Rows of a block from y, upwards or downwards; returns where the next row would start."""
+    for group in block:
+        for line in lines_of(group):
+            height = max(row_height(shape_of(device, len(gates))) for device, gates, *_ in line)
+            y += direction * height / 2
+            for device, gates, strips, side in line:
+                shape = shape_of(device, len(gates))
+                half = (shape.box[2] - shape.box[0]) / 2
+                x = {"both": 0.0, "left": -(AXIS_GAP / 2 + half), "right": AXIS_GAP / 2 + half}[side]
+                draw_row(drawing, shape, gates, strips, SUPPLY[device.model], x, y, side == "right", side)
+            y += direction * (height / 2 + ROW_GAP)
+    return y
+
+
+def row_height(shape):
+    return shape.box[3] - shape.box[1] + 0.7
+
+
+def assign_trunks(drawing, extent, sided, links):
+    """Trunk slots off the axis: tank node pairs innermost with vss between them, the other nets
+    packed into the slots where their extents don't overlap."""
+    units = sorted(([net, sided[net]] for net in sided if net.endswith("p")), key=lambda unit: -links.get(unit[0], -math.inf))
+    # vss between neighbouring tank trunks shields them, so x and y couple only through the devices
     for index in range(len(units) - 1, 0, -1):
-        units.insert(index, shield)
-    others = sorted(([net] for net in paired if [net] not in units), key=lambda unit: extent[unit[0]][0])
+        units.insert(index, [SUPPLY[NFET]])
+    others = sorted(([net] for net in extent if net not in sided and [net] not in units), key=lambda unit: extent[unit[0]][0])
     slots = []
     for unit in units + others:
         low, high = min(extent[net][0] for net in unit), max(extent[net][1] for net in unit)
@@ -562,9 +529,11 @@ def main(netlist=NETLIST):
         slots[index].append((low, high))
         offset = AXIS_GAP + index * TRUNK_PITCH
         for net in unit:
-            drawing.trunks[net] = [-offset, offset] if net in paired else [-offset if net.endswith("p") else offset]
+            drawing.trunks[net] = [-offset if net.endswith("p") else offset] if net in sided else [-offset, offset]
 
-    # straps out to their trunks
+
+def draw_wiring(drawing, extent, ports):
+    """Every strap out to its net's trunks on its own side, then the trunks and the port labels."""
     for net, level, x0, x1, side in drawing.straps:
         reach = [x for x in drawing.trunks[net] if side == "both" or (x < 0) == (side == "left")]
         if not reach:
@@ -584,7 +553,9 @@ def main(netlist=NETLIST):
     if missing:
         raise LayoutError(f"ports with no metal to label: {', '.join(missing)}")
 
-    # capacitors mirrored about the axis, top plates reached on met4, bottom plates on a vss bar
+
+def place_capacitors(drawing, caps, cells, links, bar):
+    """Mirrored pairs outwards from the axis, top plates down to their trunks on met4, bottom plates on a vss bar."""
     edge, base = BLOCK_GAP / 2, bar + 1.0
     for group in caps:
         cell = cells[device_kind(group.devices[0], 1)[0]]
@@ -602,19 +573,87 @@ def main(netlist=NETLIST):
     if caps:
         drawing.rect("met3", -edge + BLOCK_GAP, bar, edge - BLOCK_GAP, base + 0.3)
 
+
+def write(drawing):
     library = gdstk.Library(CELL)
     library.add(drawing.cell, *drawing.cell.dependencies(True))
+    for cell in library.cells:
+        for shape in cell.polygons:
+            if (shape.layer, shape.datatype) not in LAYERS.values():
+                raise LayoutError(f"{cell.name}: unknown layer {shape.layer}/{shape.datatype}")
     GDS.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(GDS))
+
+
+def main(netlist=NETLIST):
+    GDS.unlink(missing_ok=True)
+    ports, devices = read_netlist(netlist)
+    check_sizes(devices)
+    nets = sorted({net for device in devices for net in device.nets})
+    sided = tank_pairs(nets)
+    groups = grouped(devices, sided)
+    nmos, pmos = stacked(groups)
+    caps = [group for group in groups if group.kind == "capacitors"]
+    for group in caps:
+        for device in group.devices:
+            if device.nets[0] not in sided or device.nets[1] != SUPPLY[NFET]:
+                raise LayoutError(f"{device.name}: a tank capacitor runs from a tank node to {SUPPLY[NFET]}")
+
+    # one Magic cell for every distinct row device and capacitor
+    kinds = dict(device_kind(device, len(gates)) for group in nmos + pmos
+                 for line in lines_of(group) for device, gates, *_ in line)
+    kinds.update(device_kind(group.devices[0], 1) for group in caps)
+    cells = generate(kinds)
+    shapes = {}
+
+    def shape_of(device, fingers):
+        name = device_kind(device, fingers)[0]
+        if name not in shapes:
+            shapes[name] = mos_shape(cells[name], fingers)
+        return shapes[name]
+
+    # n-channel rows down from zero, bus lines for nets that only the halves use, the n-well block above
+    drawing = Drawing()
+    stack(drawing, nmos, 0.0, -1, shape_of)
+    centred = {net for net, *_, side in drawing.straps if side == "both"}
+    y = BLOCK_GAP
+    for net in nets:
+        if net not in sided and net not in centred:
+            drawing.strap(net, y, 0.0, 0.0, "both")
+            y += STRAP_PITCH + 0.2
+    well = [y + BLOCK_GAP]
+    first = len(drawing.cell.references)
+    well.append(stack(drawing, pmos, well[0], 1, shape_of) - ROW_GAP)
+    if pmos:
+        spans = [reference.bounding_box() for reference in drawing.cell.references[first:]]
+        drawing.rect("nwell", min(box[0][0] for box in spans), well[0] - 0.2, max(box[1][0] for box in spans), well[1] + 0.2)
+
+    # each tank node rises to a met4 link under its capacitor, outer capacitors lower
+    links = {}
+    for index, group in enumerate(caps):
+        for device in group.devices:
+            links[device.nets[0]] = well[1] + BLOCK_GAP + (len(caps) - 1 - index) * 1.6
+    bar = well[1] + BLOCK_GAP + len(caps) * 1.6
+
+    extent = {}
+    for net in nets:
+        levels = [level for name, level, *_ in drawing.straps if name == net]
+        if not levels:
+            raise LayoutError(f"net {net} reaches no row")
+        extent[net] = [min(levels) - 0.4, max(levels) + 0.4]
+        if net in links:
+            extent[net][1] = links[net] + 0.2
+        if net == SUPPLY[NFET] and caps:
+            extent[net][1] = bar + 0.5
+    assign_trunks(drawing, extent, sided, links)
+    draw_wiring(drawing, extent, ports)
+    place_capacitors(drawing, caps, cells, links, bar)
+    write(drawing)
 
     # the schematic that LVS compares: this cell without its estimated wire loads
     (WORK / f"{CELL}.spice").write_text(re.sub(r"(?im)^cw\S*\s.*\n", "", netlist.read_text()))
     (x0, y0), (x1, y1) = drawing.cell.bounding_box()
     print(f"{GDS.relative_to(ROOT)}: {len(devices)} devices, {x1 - x0:.1f} by {y1 - y0:.1f} um")
-
-
-def row_height(shape):
-    return shape.box[3] - shape.box[1] + 0.7
 
 
 if __name__ == "__main__":
