@@ -215,7 +215,8 @@ def single(device):
 
 
 def interleaved(first, second, count):
-    """count fingers of each, drains apart, sharing the source strips, with a dummy at both ends."""
+    """count fingers of each, drains apart, sharing the source strips, with a dummy at both ends
+    where the row ends on its source."""
     units = [(first, 2), (second, 2)] * (count // 2)
     if count % 2:
         units = [(first, 1)] + [(second, 2), (first, 2)] * (count // 2) + [(second, 1)]
@@ -226,8 +227,12 @@ def interleaved(first, second, count):
         for _ in range(size):
             gates.append(device.gate)
             strips.append(device.drain if strips[-1] == source else source)
-    # The dummies take the net of their outer strip on every terminal, so LVS drops them.
-    return [strips[0]] + gates + [strips[-1]], [strips[0]] + strips + [strips[-1]]
+    # An odd count ends on the drains. A dummy there would hang its gate and junction on a tank
+    # node, about 15 fF each, so such rows (the quad's halves, the conductance pairs) go without.
+    if strips[0] != source:
+        return gates, strips
+    # The dummies take the source on every terminal, so LVS drops them.
+    return [source] + gates + [source], [source] + strips + [source]
 
 
 # Magic's devices
