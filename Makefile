@@ -34,6 +34,9 @@ qbudget:
 cmbudget:
 	$(PYTHON) -m danaif.cmbudget
 
+startplot:
+	$(PYTHON) -m danaif.startplot --corner ss_cold --code 31 --plot doc/startup_ss_cold.png
+
 response:
 	$(PYTHON) -m danaif.response --corner tt --plot doc/response_tt.png
 

@@ -16,8 +16,8 @@ def pushing_supplies(vdd):
     return inside
 
 
-def main():
-    setup = Setup.pick()
+def main(setup=None):
+    setup = setup or Setup.pick()
     code, f0_search = trimmed_code(setup)
 
     freq, narrow = ac_response(setup, code, True)

@@ -74,8 +74,8 @@ wrdata loop.dat v({node}.amp) v({node}.junction) i(v.{node}.vinj) i(v.{node}.vfw
     return freq, gain
 
 
-def main():
-    setup = Setup.pick()
+def main(setup=None):
+    setup = setup or Setup.pick()
     margins = []
     for loop in LOOPS:
         for narrow in (True, False):

@@ -20,8 +20,8 @@ def decay(setup, code):
     return measure.decay(time, vout, EDGE)
 
 
-def main():
-    setup = Setup.pick()
+def main(setup=None):
+    setup = setup or Setup.pick()
     code, _ = trimmed_code(setup)
     print(f"trim_code = {code}")
     print(f"decay_trim = {decay(setup, code):.5f}")

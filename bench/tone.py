@@ -11,8 +11,8 @@ SETTLE = 100e-9
 WINDOW = 220e-9
 
 
-def main():
-    setup = Setup.pick()
+def main(setup=None):
+    setup = setup or Setup.pick()
     code, _ = trimmed_code(setup)
 
     tones = [(f, measure.dbm_to_vpeak(dbm)) for f, dbm in (WANTED, INTERFERER)]

@@ -1,17 +1,22 @@
-"""The whole filter's ac figures at the crossings of the specification's ranges (make crossings).
+"""The filter's benches at the crossings of the specification's ranges (make crossings).
 
 These points lie between the five signed-off corners: slow devices that are cold at the
 highest supply, fast devices that are hot at the lowest supply, and passives at the other end
-from the transistors.
+from the transistors. Each bench runs once at each crossing, with its limits from the locked
+rows; a point that fails to run is printed with its reason and fails the target.
 """
 
 import argparse
+import contextlib
+import io
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from danaif import measure
-from danaif.filterbench import Setup, ac_response, trimmed_code
+from bench import ac, cmfb, step
+from danaif import spice
+from danaif.filterbench import ROOT, Setup
 
 # name: process, vdd, temp, passives
 CROSSINGS = {
@@ -21,35 +26,95 @@ CROSSINGS = {
     "ff_cold_passives_high": ("ff", 1.98, -40, "high"),
 }
 
+# figure: (least, most), as the locked rows hold them
+LIMITS = {
+    "f0_mhz": (393.47, 409.53), "bw_narrow_mhz": (20, 40), "bw_wide_mhz": (100, None),
+    "gain_narrow_db": (3, None), "gain_wide_db": (3, None), "push_mhz": (None, 4),
+    "pm_deg": (45, None), "error_mv": (None, 30),
+    "decay_trim": (None, 1), "decay_code0": (None, 1), "decay_code31": (None, 1),
+}
 
-def figures(name, out):
-    setup = Setup.local(name, out / name, conditions=CROSSINGS[name])
+
+def printed(text):
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)}
+
+
+def run_bench(function, setup):
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        status = function(setup)
+    if status:
+        raise RuntimeError(f"bench exited with {status}")
+    return printed(out.getvalue())
+
+
+def startup(setup):
+    deck = (ROOT / "bench" / "startup.sp").read_text().replace("$ROOT", str(ROOT))
+    title, body = deck.split("\n", 1)
+    text = f"{title}\n.include {setup.header}\n.include {setup.netlist}\n{body}"
+    out = setup.run(text, "startup")
+    return {"error_mv": spice.value(out, "error_mv")}
+
+
+BENCHES = {
+    "ac": lambda setup: run_bench(ac.main, setup),
+    "step": lambda setup: run_bench(step.main, setup),
+    "cmfb": lambda setup: run_bench(cmfb.main, setup),
+    "startup": startup,
+}
+
+
+def verdict(name, value):
+    least, most = LIMITS.get(name, (None, None))
+    if least is None and most is None:
+        return ""
+    inside = (least is None or value >= least) and (most is None or value <= most)
+    return "" if inside else " (outside its row)"
+
+
+def point(job):
+    crossing, bench, out = job
+    setup = Setup.local(crossing, out / crossing / bench, conditions=CROSSINGS[crossing])
     try:
-        code, _ = trimmed_code(setup)
-        freq_narrow, narrow = ac_response(setup, code, True)
-        f0, gain_narrow = measure.peak(freq_narrow, narrow)
-        bw_narrow = measure.bandwidth(freq_narrow, narrow)
-        freq_wide, wide = ac_response(setup, code, False)
-        _, gain_wide = measure.peak(freq_wide, wide)
-        bw_wide = measure.bandwidth(freq_wide, wide)
-        return (f"| {name} | {code} | {f0 / 1e6:.1f} | {bw_narrow / 1e6:.1f} | {bw_wide / 1e6:.1f} | "
-                f"{gain_narrow:.1f} | {gain_wide:.1f} |")
+        figures = BENCHES[bench](setup)
     except Exception as error:  # the table must show a point that fails, with its reason
-        return f"| {name} | failed: {error} | | | | | |"
+        return crossing, bench, None, str(error).splitlines()[0]
+    return crossing, bench, figures, ""
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=Path("build/crossings"))
+    parser.add_argument("--benches", nargs="+", default=list(BENCHES), choices=list(BENCHES))
+    parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
-    print("| Crossing | Code | f0 (MHz) | Narrow bandwidth (MHz) | Wide bandwidth (MHz) | "
-          "Narrow gain (dB) | Wide gain (dB) |")
-    print("|---|---|---|---|---|---|---|")
+
+    jobs = [(crossing, bench, args.out) for bench in args.benches for crossing in CROSSINGS]
     failed = False
-    with ProcessPoolExecutor(len(CROSSINGS)) as pool:
-        for line in pool.map(figures, CROSSINGS, [args.out] * len(CROSSINGS)):
-            print(line)
-            failed |= "failed:" in line
+    with ProcessPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(point, jobs))
+    for bench in args.benches:
+        print(f"\n### {bench}\n")
+        print("| Crossing | Figures |")
+        print("|---|---|")
+        for crossing, name, figures, error in results:
+            if name != bench:
+                continue
+            if figures is None:
+                failed = True
+                print(f"| {crossing} | failed: {error} |")
+                continue
+            cells = []
+            for figure, value in figures.items():
+                if figure in LIMITS or figure == "trim_code":
+                    note = verdict(figure, value)
+                    failed |= bool(note)
+                    cells.append(f"{figure} {value:g}{note}")
+            if bench == "cmfb":
+                ugf = [v for k, v in figures.items() if k.startswith("ugf_")]
+                cells.append(f"unity gain {min(ugf):.2f} to {max(ugf):.2f} MHz")
+            print(f"| {crossing} | {', '.join(cells)} |")
     return 1 if failed else 0
 
 

@@ -4,8 +4,8 @@
 Xbias iref trim4 trim3 trim2 trim1 trim0 narrow nbias nfix pbias_x pbias_y vcm_ref vdd vss danaif_bias
 Xgm inp inn xp xn nbias vcm_ref vss danaif_gm_in
 Xcore xp xn yp yn nbias pbias_x pbias_y ctlx ctly narrow vdd vss danaif_core
-Xcmx xp xn vcm_ref ctlx nfix vdd vss danaif_cmfb
-Xcmy yp yn vcm_ref ctly nfix vdd vss danaif_cmfb
+Xcmx xp xn vcm_ref ctlx nfix nbias vdd vss danaif_cmfb
+Xcmy yp yn vcm_ref ctly nfix nbias vdd vss danaif_cmfb
 Xbp xp outp nfix vdd vss danaif_buf
 Xbn xn outn nfix vdd vss danaif_buf
 

@@ -2,7 +2,7 @@
 * Junctions: ad = as = 0.29 W, pd = ps = 2 (W/nf + 0.29) ceil((nf + 1)/2). An nfix copy is
 * nfet W=4 L=1, 10 uA. A load unit is pfet W=20 L=1.
 
-.subckt danaif_cmfb p n vref ctl nfix vdd vss
+.subckt danaif_cmfb p n vref ctl nfix nbias vdd vss
 
 * sense
 * 260 kohm each at tt, 222 kohm at the low resistor corner
@@ -40,7 +40,10 @@ XCC amp vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 * 2 kohm of degeneration keeps the loop gain from following the operating point. The
 * stability bench breaks the loop at this gate (amp) for double injection.
 XMLS ctl amp ls vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRLS ls vss vss sky130_fd_pr__res_high_po W=0.35 L=2
+XRLS ls limit vss sky130_fd_pr__res_high_po W=0.35 L=2
+* Three trimmed units cap the level shifter at three times what balance needs, so that the
+* steered range follows the sinks, and hold the steered loads off until nbias is up.
+XMLG limit nbias vss vss sky130_fd_pr__nfet_01v8 W=12 L=1 nf=3 ad=3.48 as=3.48 pd=16.74 ps=16.74
 * two steered units against 8 a side on x and 4 on y, so that 0.1 V stays across XMLS
 * and its resistor at ss_cold, code 31
 XMCD ctl ctl vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
