@@ -1,9 +1,4 @@
-"""Capacitance at the tank nodes of danaif_core alone, from its AC admittance at 401.5 MHz.
-
-The tank nodes are held at their common mode by sources, one node pair driven differentially
-while the other is held, and the core is biased by kit devices on one unit current each.
-We print the capacitance that each node of the driven pair sees to ground.
-"""
+"""Capacitance from each tank node of danaif_core to ground, from its AC admittance at 401.5 MHz."""
 
 import os
 import re
@@ -83,6 +78,7 @@ def main():
     names = ports(netlist)
     tank = [port for port in names if port in ("xp", "xn", "yp", "yn")]
     pins = [node(port, tank) for port in names]
+    # one node pair driven differentially, the other held by its sources
     for driven in ("x", "y"):
         text = deck(header, netlist, os.environ["SIGNOFF_VDD"], pins, tank, driven)
         out = spice.run(text, workdir, name=f"core_cap_{driven}")

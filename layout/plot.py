@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "danaif_core.gds"
 PNG = ROOT / "doc" / "layout_core.png"
 
-# layer, datatype, fill colour; drawn bottom first
+# layer, datatype, colour and name, bottom first
 LAYERS = [
     (64, 20, 0xC0C0C0, "nwell"),
     (65, 20, 0x2E9E4A, "diff"),
