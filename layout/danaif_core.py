@@ -190,7 +190,8 @@ def grouped(devices, sided):
                 taken.add(device.name)
                 groups.append(Group(kind, [device]))
                 continue
-            partners = [other for other in devices if other.name not in taken and other.nets == image and other is not device
+            partners = [other for other in devices if other.name not in taken and other is not device
+                        and other.nets == image and role(other) == (prefix, kind)
                         and (other.model, other.w, other.l, other.nf) == (device.model, device.w, device.l, device.nf)]
             if not partners:
                 raise LayoutError(f"{device.name}: no device of the same size mirrors it, so it has no symmetric place")
