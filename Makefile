@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/danaif.toml
 
-.PHONY: all check test signoff gmid sizing trimsweep qbudget response crossings layout layout-plot clean
+.PHONY: all check test signoff gmid sizing trimsweep qbudget cmbudget startplot response crossings layout layout-plot clean
 
 all: check
 

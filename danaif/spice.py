@@ -29,7 +29,7 @@ def run(deck, workdir=None, timeout=600, name="run"):
         raise SimulationError(f"ngspice timed out after {timeout} s on {path}") from exc
     out = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(out)
-    fatal = re.search(r"^(Error|.*fatal|.*aborted|.*Timestep too small|.*singular matrix).*$", out,
+    fatal = re.search(r"^(Error\b|.*fatal|.*aborted|.*Timestep too small|.*singular matrix).*$", out,
                       re.IGNORECASE | re.MULTILINE)
     if proc.returncode != 0 or fatal:
         line = fatal.group(0) if fatal else f"exit code {proc.returncode}"
