@@ -1,8 +1,9 @@
 # DANAIF build and verification
 PYTHON ?= python3
 CONFIG := signoff/danaif.toml
+CORE_CONFIG := signoff/danaif_core.toml
 
-.PHONY: all check test signoff gmid sizing trimsweep qbudget cmbudget startplot response crossings layout layout-plot clean
+.PHONY: all check test signoff gmid sizing trimsweep qbudget cmbudget startplot response crossings layout extract layout-plot clean
 
 all: check
 
@@ -12,12 +13,14 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn core first, then every row with the core extracted
+signoff: layout
 	@start=$$(date +%s); \
+	signoff run $(CORE_CONFIG); core=$$?; \
 	signoff run $(CONFIG); status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
-	exit $$status
+	[ $$core -eq 0 ] && [ $$status -eq 0 ]
 
 gmid:
 	$(PYTHON) -m danaif.gmid --corners tt ss_cold ss_hot ff_cold ff_hot
@@ -31,20 +34,25 @@ trimsweep:
 qbudget:
 	$(PYTHON) -m danaif.qbudget
 
+# device probes need instance names, so the budget runs on the core's schematic
 cmbudget:
 	$(PYTHON) -m danaif.cmbudget
 
-startplot:
-	$(PYTHON) -m danaif.startplot --corner ss_cold --code 31 --plot doc/startup_ss_cold.png
+startplot: extract
+	$(PYTHON) -m danaif.startplot --extracted --corner ss_cold --code 31 --plot doc/startup_ss_cold.png
 
 response:
 	$(PYTHON) -m danaif.response --corner tt --plot doc/response_tt.png
 
-crossings:
-	$(PYTHON) -m danaif.crossings
+crossings: extract
+	$(PYTHON) -m danaif.crossings --extracted
 
 layout:
 	$(PYTHON) layout/danaif_core.py
+
+# C-only extraction of the drawn core, for the make targets that take --extracted
+extract: layout
+	signoff extract signoff/danaif_core.toml danaif_core
 
 # the klayout module lives in the EDA tools' own Python
 layout-plot: layout

@@ -245,8 +245,9 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
 
+    count = len(args.corners)
     with ProcessPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(corner_rows, args.corners, [args.out] * len(args.corners)))
+        results = list(pool.map(corner_rows, args.corners, [args.out] * count))
     rows = [row for rows in results for row in rows]
 
     print("| " + " | ".join(title for title, _, _ in COLUMNS) + " |")

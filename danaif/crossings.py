@@ -74,8 +74,8 @@ def verdict(name, value):
 
 
 def point(job):
-    crossing, bench, out = job
-    setup = Setup.local(crossing, out / crossing / bench, conditions=CROSSINGS[crossing])
+    crossing, bench, out, extracted = job
+    setup = Setup.local(crossing, out / crossing / bench, conditions=CROSSINGS[crossing], extracted=extracted)
     try:
         figures = BENCHES[bench](setup)
     except Exception as error:  # the table must show a point that fails, with its reason
@@ -88,9 +88,10 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("build/crossings"))
     parser.add_argument("--benches", nargs="+", default=list(BENCHES), choices=list(BENCHES))
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--extracted", action="store_true", help="the drawn core from make extract")
     args = parser.parse_args(argv)
 
-    jobs = [(crossing, bench, args.out) for bench in args.benches for crossing in CROSSINGS]
+    jobs = [(crossing, bench, args.out, args.extracted) for bench in args.benches for crossing in CROSSINGS]
     failed = False
     with ProcessPoolExecutor(args.jobs) as pool:
         results = list(pool.map(point, jobs))

@@ -10,6 +10,7 @@ from danaif.trim import bits
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["danaif_bias", "danaif_gm_in", "danaif_core", "danaif_cmfb", "danaif_buf"]
 LEVELS = ["danaif"]
+EXTRACTED = ROOT / "build" / "extracted" / "danaif_core.spice"
 
 
 @dataclass
@@ -36,10 +37,11 @@ class Setup:
                    os.environ["SIGNOFF_CORNER"], os.environ.get("SIGNOFF_SEED", ""))
 
     @classmethod
-    def local(cls, corner, workdir, mismatch=False, seed=1, conditions=None):
+    def local(cls, corner, workdir, mismatch=False, seed=1, conditions=None, extracted=False):
         """Outside signoff: the kit header and the leaf netlists from spice/.
 
         conditions = (process, vdd, temp, passives) for a point that is not a named corner.
+        extracted takes the drawn core from `make extract` in place of its schematic.
         """
         workdir = Path(workdir).resolve()
         workdir.mkdir(parents=True, exist_ok=True)
@@ -47,7 +49,12 @@ class Setup:
         header = workdir / "header.spice"
         header.write_text(kit.header(process, vdd, temp, passives, mismatch=mismatch, seed=seed))
         netlist = workdir / "cells.spice"
-        netlist.write_text("".join((ROOT / "spice" / f"{leaf}.spice").read_text() for leaf in LEAVES))
+        leaves = {leaf: ROOT / "spice" / f"{leaf}.spice" for leaf in LEAVES}
+        if extracted:
+            if not EXTRACTED.is_file():
+                raise FileNotFoundError(f"{EXTRACTED} missing: run make extract")
+            leaves["danaif_core"] = EXTRACTED
+        netlist.write_text("".join(path.read_text() for path in leaves.values()))
         return cls(header, netlist, workdir, vdd, corner, str(seed) if mismatch else "")
 
     @classmethod

@@ -22,8 +22,8 @@ TRACES = [("supply", "v(vdd)"), ("nbias", "v(nbias)"), ("vcm_ref", "v(vcm_ref)")
           ("pbias_x", "v(pbias_x)")]
 
 
-def run(corner, code, out):
-    setup = Setup.local(corner, out / corner)
+def run(corner, code, out, extracted=False):
+    setup = Setup.local(corner, out / corner, extracted=extracted)
     supply = f"pwl(0 0 {RAMP:g} {setup.vdd})"
     vectors = " ".join(expr for _, expr in TRACES)
     control = f"""
@@ -45,15 +45,17 @@ def main(argv=None):
     parser.add_argument("--code", type=int, default=31)
     parser.add_argument("--out", type=Path, default=Path("build/startplot"))
     parser.add_argument("--plot", type=Path, default=Path("doc/startup_ss_cold.png"))
+    parser.add_argument("--extracted", action="store_true", help="the drawn core from make extract")
     args = parser.parse_args(argv)
 
-    time, traces = run(args.corner, args.code, args.out)
+    time, traces = run(args.corner, args.code, args.out, args.extracted)
+    view = "extracted core" if args.extracted else "schematic"
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for (label, _), trace in zip(TRACES, traces):
         axis.plot(time * 1e6, trace, label=label, linewidth=1)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title(f"Start-up from rest, {args.corner}, code {args.code}, narrow mode (schematic)")
+    axis.set_title(f"Start-up from rest, {args.corner}, code {args.code}, narrow mode ({view})", fontsize=10)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7, loc="lower right")
     figure.tight_layout()

@@ -11,7 +11,7 @@ XRS2 n sense vss sky130_fd_pr__res_high_po W=0.35 L=260
 
 * input pair
 * A tail on each side and 70 kohm between the sources set gm near 28 uS with no DC drop,
-* so that 20 uA a side slews the 2 pF output at 10 V/us while the loop stays near 3 MHz.
+* so that 20 uA a side slews the 3 pF output at 6.5 V/us while the loop stays near 2 MHz.
 XMI1 fold vref source1 vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMI2 amp sense source2 vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRD source1 source2 vss sky130_fd_pr__res_high_po W=0.35 L=70
@@ -34,17 +34,17 @@ XMO amp fold vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.5
 * compensation
 * The amplifier output is the dominant pole. The node's own pole sits above the loop
 * because of the common-mode conductance in the core.
-XCC amp vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+XCC amp vss sky130_fd_pr__cap_mim_m3_1 W=39 L=39
 
 * level shift onto ctl
 * 2 kohm of degeneration keeps the loop gain from following the operating point. The
 * stability bench breaks the loop at this gate (amp) for double injection.
-XMLS ctl amp ls vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLS ctl amp ls vss sky130_fd_pr__nfet_01v8 W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRLS ls limit vss sky130_fd_pr__res_high_po W=0.35 L=2
 * Three trimmed units cap the level shifter at three times what balance needs, so that the
 * steered range follows the sinks, and hold the steered loads off until nbias is up.
 XMLG limit nbias vss vss sky130_fd_pr__nfet_01v8 W=12 L=1 nf=3 ad=3.48 as=3.48 pd=16.74 ps=16.74
-* two steered units against 8 a side on x and 4 on y, so that 0.1 V stays across XMLS
+* two steered units against 12 a side on x and 6 on y, so that 0.1 V stays across XMLS
 * and its resistor at ss_cold, code 31
 XMCD ctl ctl vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 

@@ -45,31 +45,27 @@ XMGY4 yn yp vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58
 * 41 fixed units on the x replica, 0.89 of what the sinks take in either mode
 XMPX1 xp pbias_x vdd vdd sky130_fd_pr__pfet_01v8 W=420 L=0.5 nf=42 ad=60.9 as=63.8 pd=432.2 ps=452.8
 XMPX2 xn pbias_x vdd vdd sky130_fd_pr__pfet_01v8 W=420 L=0.5 nf=42 ad=60.9 as=63.8 pd=432.2 ps=452.8
-* steered by the x loop, 8 units, about twice the 10 % share that balance needs. A
+* steered by the x loop, 12 units against the 10 % share that balance needs. A
 * steered unit is pfet W=10 L=0.5, a quarter of the gate area, to keep the ctl pole high.
-XMSX1 xp ctlx vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XMSX2 xn ctlx vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMSX1 xp ctlx vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
+XMSX2 xn ctlx vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 
 * y loads
 * 18 fixed units on the y replica, 0.9 of pair A and the conductance devices
 XMPY1 yp pbias_y vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8
 XMPY2 yn pbias_y vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8
-* steered by the y loop, 4 units
-XMSY1 yp ctly vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMSY2 yn ctly vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* steered by the y loop, 6 units
+XMSY1 yp ctly vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XMSY2 yn ctly vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * tank capacitors, bottom plate on vss
-* 0.42 pF on x and 0.8 pF on y, so that both nodes carry 1.02 pF with their devices
-XCX1 xp vss sky130_fd_pr__cap_mim_m3_1 W=14.5 L=14.5
-XCX2 xn vss sky130_fd_pr__cap_mim_m3_1 W=14.5 L=14.5
-XCY1 yp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-XCY2 yn vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* 0.30 pF on x and 0.71 pF on y, so that both nodes carry about 1.02 pF with their devices
+* and the drawn wiring (0.14 pF at x and 0.11 pF at y, extracted)
+XCX1 xp vss sky130_fd_pr__cap_mim_m3_1 W=12.25 L=12.25
+XCX2 xn vss sky130_fd_pr__cap_mim_m3_1 W=12.25 L=12.25
+XCY1 yp vss sky130_fd_pr__cap_mim_m3_1 W=18.8 L=18.8
+XCY2 yn vss sky130_fd_pr__cap_mim_m3_1 W=18.8 L=18.8
 
-* wire loads, estimated
-CWXP xp vss 20f
-CWXN xn vss 20f
-CWYP yp vss 15f
-CWYN yn vss 15f
 
 * negative resistor
 * cross-coupled pair
@@ -82,6 +78,4 @@ XMN2 xn xp tn vss sky130_fd_pr__nfet_01v8 W=11.4 L=0.5 nf=2 ad=3.306 as=3.306 pd
 XMTN tn nbias sw vss sky130_fd_pr__nfet_01v8 W=32.8 L=1 nf=4 ad=9.512 as=9.512 pd=47.24 ps=47.24
 * mode switch at the tail's source, 20 mV drop at 85 uA
 XMSW sw narrow vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-* wire load, estimated
-CWTN tn vss 5f
 .ends danaif_core
