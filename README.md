@@ -135,7 +135,7 @@ compression is in `danaif/measure.py`, the trim search in `danaif/trim.py`. Both
 |---|---|
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 at the five corners, in `build/gmid/` |
 | `make sizing` | Widths of the tank's devices from their budgets and the gm/ID tables, beside the netlist's widths (the netlist values were then set from whole-filter runs) |
-| `make trimsweep` | Narrow-mode centre at codes 0, 16 and 31 at every corner |
+| `make trimsweep` | Narrow-mode centre at all 32 trim codes and every corner, with the step between codes, in `doc/trimsweep.md` |
 | `make qbudget` | Conductance budget of the tank at the trimmed code (tt, ss_hot, ff_cold) |
 | `python3 bench/bias_law.py` | Trim law, load copies, supply pushing and `vcm_ref` of the bias block alone |
 | `python3 -m bench.cmfb_block` | The common-mode loop block on a stand-in tank, as it was designed |
