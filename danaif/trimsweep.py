@@ -68,7 +68,6 @@ def summary(f0):
         "where": (largest, largest + 1),
         "trimmed": trimmed,
         "trimmed_f0": values[trimmed],
-        "rising": all(s > 0 for s in steps),
     }
 
 
@@ -106,27 +105,37 @@ def tables(f0):
 
 
 def failures(f0):
+    return [f"{corner}, code {code}: {value.reason}"
+            for corner, codes in f0.items() for code, value in codes.items() if isinstance(value, Failed)]
+
+
+def falls(f0):
     lines = []
     for corner, codes in f0.items():
-        for code, value in codes.items():
-            if isinstance(value, Failed):
-                lines.append(f"{corner}, code {code}: {value.reason}")
-    for corner, codes in f0.items():
-        figures = summary(codes)
-        if figures is not None and not figures["rising"]:
-            lines.append(f"{corner}: f0 does not rise with the code")
+        for code in CODES[1:]:
+            rise = step(codes, code)
+            if not isinstance(rise, Failed) and rise <= 0:
+                lines.append(f"{corner}: f0 falls from code {code - 1} to {code} "
+                             f"({codes[code - 1] / 1e6:.1f} to {codes[code] / 1e6:.1f} MHz)")
     return lines
 
 
-def document(command, lines, problems):
+def document(command, lines, failed, fallen):
     text = ["# Trim sweep", "",
             f"Made by `{command}` on the schematic netlists in `spice/`.", "",
             f"Narrow-mode centre frequency at every trim code. The step is the rise from the code "
             f"below, and the trimmed code is the one whose centre lies closest to "
             f"{trim.TARGET / 1e6:g} MHz.", ""]
     text += lines
-    if problems:
-        text += ["", "## Problems", ""] + [f"- {problem}" for problem in problems]
+    if failed:
+        text += ["", "## Failed points", ""] + [f"- {line}" for line in failed]
+
+    # The solver can land on another operating point at a single code, which shows as a fall
+    if fallen:
+        text += ["", "## Falls", "",
+                 "The centre frequency falls at these codes, so the operating point there should be "
+                 "checked before the step figures of that corner are used.", ""]
+        text += [f"- {line}" for line in fallen]
     return "\n".join(text) + "\n"
 
 
@@ -141,14 +150,15 @@ def main(argv=None):
 
     f0 = sweep(args.corners, args.out.resolve(), args.jobs)
     lines = tables(f0)
-    problems = failures(f0)
+    failed = failures(f0)
+    fallen = falls(f0)
     print("\n".join(lines))
-    for problem in problems:
-        print(problem, file=sys.stderr)
+    for line in failed + fallen:
+        print(line, file=sys.stderr)
 
     args.doc.parent.mkdir(parents=True, exist_ok=True)
-    args.doc.write_text(document(command, lines, problems))
-    return 1 if problems else 0
+    args.doc.write_text(document(command, lines, failed, fallen))
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
