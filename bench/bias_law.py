@@ -15,10 +15,10 @@ NETLIST = ROOT / "spice" / "danaif_bias.spice"
 WORK = ROOT / "build" / "bias"
 PINS = ["trim4", "trim3", "trim2", "trim1", "trim0", "narrow"]
 
-# trim law
-I0 = 5.55e-6
-RATIO = 1.44
-SHARE = 0.055
+# trim law, from the finger counts in danaif_bias
+I0 = 10e-6 * 16 / 16 * 12 / 23
+RATIO = (1 + 7 / 16, 1 + 13 / 12)
+SHARE = 1 / 19
 
 # sweep
 CODES = list(range(32))
@@ -40,7 +40,7 @@ VCM_RANGE = (1.0, 1.3)
 def law(code):
     bits = [(code >> k) & 1 for k in range(5)]
     fine = 4 * bits[2] + 2 * bits[1] + bits[0]
-    return I0 * (1 + bits[3] * (RATIO - 1)) * (1 + bits[4] * (RATIO ** 2 - 1)) * (1 + SHARE * fine)
+    return I0 * RATIO[0] ** bits[3] * RATIO[1] ** bits[4] * (1 + SHARE * fine)
 
 
 def fet(kind, name, drain, gate, source, body, width, length=1, fingers=1):

@@ -1,12 +1,16 @@
 * DANAIF bias generator
 *
 * Trim ratios come from finger counts of 8 um fingers, mains and cascodes alike
-*   I0      = 10 uA * XMS3B/XMP3 * XMS4B/XMN4 = 10 uA * 9/16 * 0.9875 = 5.55 uA
-*   r - 1   = XMS3T/XMS3B = 4/9            (r = 1.444)
-*   r^2 - 1 = XMS4T/XMS4B = 13/12          (r = 1.443)
-*   s       = XMF0/XMFB = 1/18, with XMF1 = 2 s and XMF2 = 4 s
-* XMS4B and XMS4T use 7.9 um fingers against 8 um in XMN4, which pulls I0 down
-* 1.25 % so that the unit probe error splits evenly between cold and hot corners.
+*   I0     = 10 uA * XMS3B/XMP3 * XMS4B/XMN4 = 10 uA * 16/16 * 12/23 = 5.22 uA
+*   r3 - 1 = XMS3T/XMS3B = 7/16            (r3 = 1.4375)
+*   r4 - 1 = XMS4T/XMS4B = 13/12           (r4 = 2.083)
+*   s      = XMF0/XMFB = 1/19, with XMF1 = 2 s and XMF2 = 4 s
+*   I_u    = I0 * r3^trim3 * r4^trim4 * (1 + s * (4 trim2 + 2 trim1 + trim0))
+* The counts are fitted to the measured law of f0 against I_u, whose exponent falls
+* from about 0.75 at code 0 to 0.45 or 0.55 at code 31. That leaves the largest steps,
+* about 4 %, at 0 to 1 and at the range boundaries (doc/trimsweep.md). Non-binary
+* fine weights only pay off against a base of 99 or more fingers, which would save
+* under 0.1 % of step and slow p5 by about 1 us at start-up, so the legs stay binary.
 * Matched groups stay on 8 um fingers, and copies of a core unit use exactly that
 * unit (W=4 or W=10, nf=1). The models step in current density between finger
 * widths and between nf = 1 and nf > 1 below about 7 um, by up to 10 %.
@@ -57,7 +61,7 @@ XCPC pcas vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * p3 diode
 * 10 uA on 16 fingers, weak inversion keeps p3 above 0.49 V at ss_cold
-* 16 puts the tt trimmed code at 16
+* XMVI1..XMVI4 mirror p3 too, so a new count here also moves the vcm_ref foot
 XMP3 p3_d p3 vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=16
 + ad=19.72 as=19.72 pd=140.93 ps=140.93
 * cascode, same fingers as its main
@@ -65,18 +69,18 @@ XMP3C p3 pcas p3_d vdd sky130_fd_pr__pfet_01v8 W=128 L=0.5 nf=16
 + ad=19.72 as=19.72 pd=140.93 ps=140.93
 
 * stage 3 into n4
-* 9 of 16 fingers, 5.6 uA
-XMS3B base3_d p3 vdd vdd sky130_fd_pr__pfet_01v8 W=72 L=1 nf=9
-+ ad=11.6 as=11.6 pd=82.9 ps=82.9
+* 1:1 with XMP3, 10 uA
+XMS3B base3_d p3 vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=16
++ ad=19.72 as=19.72 pd=140.93 ps=140.93
 * cascode, fingers follow the main
-XMS3BC n4 pcas base3_d vdd sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=9
-+ ad=11.6 as=11.6 pd=82.9 ps=82.9
-* r - 1 leg, 4 fingers
-XMS3T trim3_d trim3_g vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4
-+ ad=5.8 as=5.8 pd=41.45 ps=41.45
+XMS3BC n4 pcas base3_d vdd sky130_fd_pr__pfet_01v8 W=128 L=0.5 nf=16
++ ad=19.72 as=19.72 pd=140.93 ps=140.93
+* r3 - 1 leg, 7 fingers
+XMS3T trim3_d trim3_g vdd vdd sky130_fd_pr__pfet_01v8 W=56 L=1 nf=7
++ ad=9.28 as=9.28 pd=66.32 ps=66.32
 * cascode, fingers follow the main
-XMS3TC n4 pcas trim3_d vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4
-+ ad=5.8 as=5.8 pd=41.45 ps=41.45
+XMS3TC n4 pcas trim3_d vdd sky130_fd_pr__pfet_01v8 W=56 L=0.5 nf=7
++ ad=9.28 as=9.28 pd=66.32 ps=66.32
 * gate switch
 XMW3N trim3_g trim3 p3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -85,46 +89,46 @@ XMW3P trim3_g trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * n4 diode
-* 6 to 8.7 uA on 12 fingers, 0.06 V Vdsat
-XMN4 n4_d n4 vss vss sky130_fd_pr__nfet_01v8 W=96 L=2 nf=12
-+ ad=15.08 as=15.08 pd=107.8 ps=107.8
-* always-on switch, matches the leg switches
-XMN4S n4_s vdd n4_d vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 uA/um, holds the n4 mains near 0.25 V
-XMN4C n4 iref n4_s vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 10 to 14.4 uA on 23 fingers, 0.05 V Vdsat, sets I0 against XMS4B
+XMN4 n4_d n4 vss vss sky130_fd_pr__nfet_01v8 W=184 L=2 nf=23
++ ad=27.84 as=27.84 pd=198.96 ps=198.96
+* always-on switch, twice the leg switches for twice their current
+XMN4S n4_s vdd n4_d vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.6 to 0.9 uA/um, holds the n4 mains near 0.25 V
+XMN4C n4 iref n4_s vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=2
++ ad=3.48 as=3.48 pd=24.87 ps=24.87
 
 * stage 4 into p5
-* 12 fingers of 7.9 um, I0 trim
-XMS4B base4_d n4 vss vss sky130_fd_pr__nfet_01v8 W=94.8 L=2 nf=12
-+ ad=14.89 as=14.89 pd=106.5 ps=106.5
+* 12 of 23 fingers
+XMS4B base4_d n4 vss vss sky130_fd_pr__nfet_01v8 W=96 L=2 nf=12
++ ad=15.08 as=15.08 pd=107.77 ps=107.77
 * always-on switch, matches XMW4T
 XMW4B base4_s vdd base4_d vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode at the density of XMN4C
-XMS4BC p5 iref base4_s vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-* r^2 - 1 leg, 13 fingers of 7.9 um
-XMS4T trim4_d n4 vss vss sky130_fd_pr__nfet_01v8 W=102.7 L=2 nf=13
-+ ad=16.04 as=16.04 pd=114.7 ps=114.7
+XMS4BC p5 iref base4_s vss sky130_fd_pr__nfet_01v8 W=8.35 L=1 nf=1
++ ad=2.421 as=2.421 pd=17.28 ps=17.28
+* r4 - 1 leg, 13 fingers
+XMS4T trim4_d n4 vss vss sky130_fd_pr__nfet_01v8 W=104 L=2 nf=13
++ ad=16.24 as=16.24 pd=116.06 ps=116.06
 * trim4 switch, under 5 mV drop
 XMW4T trim4_s trim4 trim4_d vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode at the density of XMN4C
-XMS4TC p5 iref trim4_s vss sky130_fd_pr__nfet_01v8 W=8.67 L=1 nf=1
-+ ad=2.514 as=2.514 pd=17.92 ps=17.92
+XMS4TC p5 iref trim4_s vss sky130_fd_pr__nfet_01v8 W=9.04 L=1 nf=1
++ ad=2.622 as=2.622 pd=18.66 ps=18.66
 
 * p5 diode
-* 6 to 18 uA on 18 fingers
-XMP5 p5_d p5 vdd vdd sky130_fd_pr__pfet_01v8 W=144 L=1 nf=18
-+ ad=22.04 as=22.04 pd=157.5 ps=157.5
+* 5.2 to 15.7 uA on 19 fingers
+XMP5 p5_d p5 vdd vdd sky130_fd_pr__pfet_01v8 W=152 L=1 nf=19
++ ad=23.2 as=23.2 pd=165.8 ps=165.8
 * cascode, fingers follow the main
-XMP5C p5 pcas p5_d vdd sky130_fd_pr__pfet_01v8 W=144 L=0.5 nf=18
-+ ad=22.04 as=22.04 pd=157.5 ps=157.5
+XMP5C p5 pcas p5_d vdd sky130_fd_pr__pfet_01v8 W=152 L=0.5 nf=19
++ ad=23.2 as=23.2 pd=165.8 ps=165.8
 
 * ncas stack
-* 4 of 18 fingers, follows I_u without the fine bits
+* 4 of 19 fingers, follows I_u without the fine bits
 XMNCF ncas_feed_d p5 vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4
 + ad=5.8 as=5.8 pd=41.45 ps=41.45
 * cascode, fingers follow the main
@@ -140,12 +144,12 @@ XMNGT ncas_stack ncas vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=1.5 nf=1
 XCNC ncas vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * fine stage into nu
-* 18 fingers, 1:1 with XMP5
-XMFB fine_d p5 vdd vdd sky130_fd_pr__pfet_01v8 W=144 L=1 nf=18
-+ ad=22.04 as=22.04 pd=157.5 ps=157.5
+* 19 fingers, 1:1 with XMP5
+XMFB fine_d p5 vdd vdd sky130_fd_pr__pfet_01v8 W=152 L=1 nf=19
++ ad=23.2 as=23.2 pd=165.8 ps=165.8
 * cascode, fingers follow the main
-XMFBC nu pcas fine_d vdd sky130_fd_pr__pfet_01v8 W=144 L=0.5 nf=18
-+ ad=22.04 as=22.04 pd=157.5 ps=157.5
+XMFBC nu pcas fine_d vdd sky130_fd_pr__pfet_01v8 W=152 L=0.5 nf=19
++ ad=23.2 as=23.2 pd=165.8 ps=165.8
 * 4 s leg
 XMF2 fine2_d fine2_g vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4
 + ad=5.8 as=5.8 pd=41.45 ps=41.45
