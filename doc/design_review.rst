@@ -55,11 +55,13 @@ project shows the case today.
      - The trim span and the tt code window did not fit the corner spread, and extraction
        lowers every corner by about 3%.
      - Blocks centre
-     - Multiplying trim with four geometric ranges and binary steps, span set from the
-       measured law of f0 against current. The span is 2.40 to 2.55 at the five corners. The
-       largest steps are estimated at about 3.6%, a little over the plan's 3.5%, while the
-       trimmed centre stays within 0.9% of 401.5 MHz at every corner.
-     - Row centre at five corners; ``make trimsweep`` (schematic only, the core is not drawn yet)
+     - Multiplying trim with four geometric ranges and binary steps, finger counts fitted to
+       the measured law of f0 against current. The span is 2.42 to 2.56 at the five corners.
+       The largest step is 4.04%, over the plan's 3.5%, which would need the span cut to about
+       2.2 (doc/early_risks.md). The trimmed centre stays within 1.4% of 401.5 MHz at every
+       corner.
+     - Row centre at five corners; ``make trimsweep`` over all 32 codes (schematic only, the
+       core is not drawn yet)
    * - DR6
      - Mirror outputs in the trim path whose drains follow vdd push f0 by 2.4 to 4.8 MHz per
        100 mV.

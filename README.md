@@ -104,9 +104,9 @@ The subcircuit `danaif` in `spice/danaif.spice` has the port order
 | `danaif` | `spice/danaif.spice` | Top level with the estimated wire loads between blocks |
 
 The trim is multiplying: `trim3` scales the current by 1.44, `trim4` by 2.08, and `trim2` to
-`trim0` add binary steps of 5.6% of the range current. That makes current steps of 3.7% to
-5.6%, and, from the centre's measured law against the current, frequency steps of about 2.4% to
-3.6% (an estimate, `doc/early_risks.md`). The loss element runs at 3.5 times the gyrator's current density. This keeps the
+`trim0` add binary steps of 1/19 (5.3%) of the range current. That makes current steps of 4.0%
+to 5.9% and, on the schematic, frequency steps of 1.8% to 4.0% (`doc/trimsweep.md`, with the
+fit in `doc/early_risks.md`). The loss element runs at 3.5 times the gyrator's current density. This keeps the
 narrow bandwidth within a few MHz over corners, because its gm falls against the gyrator's
 where the trimmed current is high, and cancels the output conductances that grow with it
 (`doc/early_risks.md`).
