@@ -49,8 +49,8 @@ fitted fine weights are 1 : 2.06 : 4.24 against a base of 20 LSBs, which is near
 Integer fingers get closer than binary legs only from a base of about 99 fingers (5, 10 and 21
 legs), and that saves under 0.1% of step. The p5 node then carries five times the gate area,
 and the bias block alone settles 1 us later after the supply ramp (to 1% at 2.8 us instead of
-1.8 us, ss_cold, code 0). The legs stay binary on a
-base of 19, and the ranges and the level were searched over integer counts.
+1.8 us, ss_cold, code 0). The legs stay binary on a base of 19, and the ranges and the
+level were searched over integer counts.
 
 The span and the largest step trade against each other. These are the best integer designs
 found from the law, for a least span over the five corners:
@@ -76,8 +76,9 @@ The chosen counts are in the header of `spice/danaif_bias.spice` (I0 = 5.22 uA, 
 | ff_hot | 2.54 | 4.04% (15 to 16) | 17 | 2.52 | 4.14% (0 to 1) |
 
 The worst step is now 4.04% instead of 4.20%, and the three range boundaries (7 to 8, 15 to 16,
-23 to 24) lie between 2.8% and 4.04%. A code in the middle of a 4% step leaves the centre 2% off,
-at the edge of the centre row, so the step still has to come down before sign-off. More fine bits
+23 to 24) lie between 2.8% and 4.04%. The trim picks the code closest to 401.5 MHz, so a centre
+that falls in the middle of a 4% step is left 2% off, at the edge of the centre row. The step
+still has to come down before sign-off. More fine bits
 or a flatter f0 law in the core would do it. The trimmed codes leave ss_hot three codes and
 ff_cold six codes inside the 3 to 27 window that extraction needs.
 
