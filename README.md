@@ -104,9 +104,9 @@ The subcircuit `danaif` in `spice/danaif.spice` has the port order
 | `danaif` | `spice/danaif.spice` | Top level with the estimated wire loads between blocks |
 
 The trim is multiplying: `trim3` scales the current by 1.44, `trim4` by 2.08, and `trim2` to
-`trim0` add binary steps of 5.6% of the range current. That makes current steps of 3.7% to
-5.6%, and, from the centre's measured law against the current, frequency steps of about 2.4% to
-3.6% (an estimate, `doc/early_risks.md`). The loss element runs at 3.5 times the gyrator's current density. This keeps the
+`trim0` add binary steps of 1/19 (5.3%) of the range current. That makes current steps of 4.0%
+to 5.9% and, on the schematic, frequency steps of 1.8% to 4.0% (`doc/trimsweep.md`, with the
+fit in `doc/early_risks.md`). The loss element runs at 3.5 times the gyrator's current density. This keeps the
 narrow bandwidth within a few MHz over corners, because its gm falls against the gyrator's
 where the trimmed current is high, and cancels the output conductances that grow with it
 (`doc/early_risks.md`).
@@ -135,7 +135,7 @@ compression is in `danaif/measure.py`, the trim search in `danaif/trim.py`. Both
 |---|---|
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 at the five corners, in `build/gmid/` |
 | `make sizing` | Widths of the tank's devices from their budgets and the gm/ID tables, beside the netlist's widths (the netlist values were then set from whole-filter runs) |
-| `make trimsweep` | Narrow-mode centre at codes 0, 16 and 31 at every corner |
+| `make trimsweep` | Narrow-mode centre at all 32 trim codes and every corner, with the step between codes, in `doc/trimsweep.md` |
 | `make qbudget` | Conductance budget of the tank at the trimmed code (tt, ss_hot, ff_cold) |
 | `python3 bench/bias_law.py` | Trim law, load copies, supply pushing and `vcm_ref` of the bias block alone |
 | `python3 -m bench.cmfb_block` | The common-mode loop block on a stand-in tank, as it was designed |
