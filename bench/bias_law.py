@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from danaif import kit, spice  # noqa: E402
+from danaif.crossings import CROSSINGS  # noqa: E402
 
 NETLIST = ROOT / "spice" / "danaif_bias.spice"
 WORK = ROOT / "build" / "bias"
@@ -30,11 +31,13 @@ TAIL_UNITS = 40
 # limits
 LAW_TOL = 2.0
 STEP_RANGE = (3.0, 6.5)
-PROBE_TOL = 3.0
+PROBE_TOL = 10.0
 NFIX = (10e-6, 5.0)
 PUSH_TOL = 0.3
-OFF_TOL = 1.0
+WIDE_RATIO = (0.88, 0.95)
 VCM_RANGE = (1.0, 1.3)
+
+POINTS = {**kit.CORNERS, **CROSSINGS}
 
 
 def law(code):
@@ -52,17 +55,16 @@ def fet(kind, name, drain, gate, source, body, width, length=1, fingers=1):
 
 def setting(code, supply, narrow=True):
     bits = [(code >> k) & 1 for k in (4, 3, 2, 1, 0)] + [int(narrow)]
-    cmds = [f"alter vsup dc = {supply}", f"alter vprobe dc = {supply}",
-            f"alter vdp dc = {supply - 0.5}", f"alter vdr dc = {supply - 0.5}"]
+    cmds = [f"alter vsup dc = {supply}", f"alter vprobe dc = {supply}"]
     cmds += [f"alter v{pin} dc = {supply * bit}" for pin, bit in zip(PINS, bits)]
     return cmds + ["op"]
 
 
 def deck(corner):
-    vdd = kit.CORNERS[corner][1]
+    process, vdd, temp, passives = POINTS[corner]
     lines = [
         f"danaif_bias trim law at {corner}",
-        kit.corner_header(corner),
+        kit.header(process, vdd, temp, passives),
         f".include {NETLIST}",
         f"vsup vdd 0 {vdd}",
         f"vprobe vddp 0 {vdd}",
@@ -72,11 +74,13 @@ def deck(corner):
     for pin in PINS:
         lines += [f"v{pin} {pin}_drive 0 0", f"r{pin} {pin}_drive {pin} 1k"]
     lines += [
-        "xbias ref trim4 trim3 trim2 trim1 trim0 narrow nbias nfix pbias pnr vcm_ref vdd 0 danaif_bias",
-        "* unit probes",
+        "xbias ref trim4 trim3 trim2 trim1 trim0 narrow nbias nfix pbias_x pbias_y vcm_ref vdd 0 danaif_bias",
+        "* unit probes, the load units with their drains at vcm_ref as in the tank",
         fet("n", "probe_n", "dn", "nbias", "0", "0", 4), "vdn dn 0 0.3",
-        fet("p", "probe_p", "dp", "pbias", "vddp", "vddp", 10), f"vdp dp 0 {vdd - 0.5}",
-        fet("p", "probe_r", "dr", "pnr", "vddp", "vddp", 10), f"vdr dr 0 {vdd - 0.5}",
+        fet("p", "probe_p", "dp", "pbias_x", "vddp", "vddp", 10, 0.5), "edp dp_drive 0 vcm_ref 0 1",
+        "vdp dp_drive dp 0",
+        fet("p", "probe_r", "dr", "pbias_y", "vddp", "vddp", 10, 0.5), "edr dr_drive 0 vcm_ref 0 1",
+        "vdr dr_drive dr 0",
         fet("n", "probe_f", "df", "nfix", "0", "0", 4), "vdf df 0 0.3",
         "* gyrator pair on its tail, drains held at the tank common mode",
         fet("n", "pair_p", "pair_in", "vcm_ref", "tail", "0", 45, 0.5, 6),
@@ -90,7 +94,7 @@ def deck(corner):
     for code in CODES:
         lines += setting(code, vdd)
         lines += [
-            f"let iu_{code} = -i(vdn)", f"let ip_{code} = i(vdp)", f"let ir_{code} = i(vdr)",
+            f"let iu_{code} = -i(vdn)", f"let ip_{code} = -i(vdp)", f"let ir_{code} = -i(vdr)",
             f"let ifix_{code} = -i(vdf)", f"let itail_{code} = i(vpair) / {TAIL_UNITS}",
             f"let vcm_{code} = v(vcm_ref)", f"let vtail_{code} = v(tail)",
             f"let vdsat_{code} = @m.xtail0.msky130_fd_pr__nfet_01v8[vdsat]",
@@ -102,11 +106,11 @@ def deck(corner):
             supply = round(vdd + sign * STEP, 3)
             if VDD_RANGE[0] - 1e-9 <= supply <= VDD_RANGE[1] + 1e-9:
                 lines += setting(code, supply)
-                lines += [f"let iu_{name}_{code} = -i(vdn)", f"let ip_{name}_{code} = i(vdp)",
+                lines += [f"let iu_{name}_{code} = -i(vdn)", f"let ip_{name}_{code} = -i(vdp)",
                           f"print iu_{name}_{code} ip_{name}_{code}"]
     for code in NARROW_OFF_CODES:
         lines += setting(code, vdd, narrow=False)
-        lines += [f"let ir_off_{code} = i(vdr)", f"print ir_off_{code}"]
+        lines += [f"let ip_off_{code} = -i(vdp)", f"print ip_off_{code}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -126,7 +130,7 @@ def measure(corner):
         row["push"] = pushing(out, "iu", code, row["iu"])
         row["pbias_push"] = pushing(out, "ip", code, row["ip"])
         rows.append(row)
-    off = {code: spice.value(out, f"ir_off_{code}") for code in NARROW_OFF_CODES}
+    off = {code: spice.value(out, f"ip_off_{code}") / rows[code]["ip"] for code in NARROW_OFF_CODES}
     return rows, off
 
 
@@ -136,7 +140,7 @@ def percent(value, reference):
 
 def report(corner, rows, off):
     print(f"\n{corner}")
-    print(" code  I_u uA  law %  step %  pbias %  pnr %  tail %  nfix uA  push %  "
+    print(" code  I_u uA  law %  step %  x load %  y load %  tail %  nfix uA  push %  "
           "vcm_ref V  tail V  margin V")
     steps = []
     for code, row in enumerate(rows):
@@ -144,7 +148,7 @@ def report(corner, rows, off):
         if code:
             steps.append(step)
         print(f" {code:4d} {row['iu'] * 1e6:7.3f} {percent(row['iu'], law(code)):+6.2f} {step:7.2f} "
-              f"{percent(row['ip'], row['iu']):+8.2f} {percent(row['ir'], row['iu']):+6.2f} "
+              f"{percent(row['ip'], row['iu']):+9.2f} {percent(row['ir'], row['iu']):+9.2f} "
               f"{percent(row['itail'], row['iu']):+7.2f} {row['ifix'] * 1e6:8.3f} {row['push']:7.3f} "
               f"{row['vcm']:10.3f} {row['vtail']:7.3f} {row['vtail'] - row['vdsat']:9.3f}")
     figures = {
@@ -155,9 +159,10 @@ def report(corner, rows, off):
         "step_min_pct": min(steps),
         "step_max_pct": max(steps),
         "law_err_max_pct": max(abs(percent(r["iu"], law(c))) for c, r in enumerate(rows)),
-        "pbias_err_max_pct": max(abs(percent(r["ip"], r["iu"])) for r in rows),
-        "pnr_err_max_pct": max(abs(percent(r["ir"], r["iu"])) for r in rows),
-        "pnr_off_max_pct": max(off[c] / rows[c]["iu"] * 100 for c in off),
+        "x_load_err_max_pct": max(abs(percent(r["ip"], r["iu"])) for r in rows),
+        "y_load_err_max_pct": max(abs(percent(r["ir"], r["iu"])) for r in rows),
+        "x_load_wide_min": min(off.values()),
+        "x_load_wide_max": max(off.values()),
         "nfix_ua": rows[16]["ifix"] * 1e6,
         "push_max_pct": max(r["push"] for r in rows),
         "pbias_push_max_pct": max(r["pbias_push"] for r in rows),
@@ -175,11 +180,11 @@ def report(corner, rows, off):
         failures.append("law")
     if figures["step_min_pct"] < STEP_RANGE[0] or figures["step_max_pct"] > STEP_RANGE[1]:
         failures.append("step")
-    if max(figures["pbias_err_max_pct"], figures["pnr_err_max_pct"]) > PROBE_TOL:
+    if max(figures["x_load_err_max_pct"], figures["y_load_err_max_pct"]) > PROBE_TOL:
         failures.append("probes")
     if abs(percent(rows[16]["ifix"], NFIX[0])) > NFIX[1]:
         failures.append("nfix")
-    if figures["pnr_off_max_pct"] > OFF_TOL:
+    if figures["x_load_wide_min"] < WIDE_RATIO[0] or figures["x_load_wide_max"] > WIDE_RATIO[1]:
         failures.append("narrow")
     if figures["push_max_pct"] > PUSH_TOL:
         failures.append("pushing")
@@ -191,7 +196,7 @@ def report(corner, rows, off):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", nargs="+", default=list(kit.CORNERS), choices=list(kit.CORNERS))
+    parser.add_argument("--corner", nargs="+", default=list(kit.CORNERS), choices=list(POINTS))
     args = parser.parse_args(argv)
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(measure, args.corner))

@@ -134,3 +134,39 @@ far from the trimmed one can latch like this, and the search then failed on a re
 peak in the sweep (ss_cold, mismatch sample 16). The cost is that a lone wrong code in the trim
 law is only caught when the bisection runs a code next to it. The three tests of that are kept
 as expected failures (tests/test_trim.py).
+
+## Common mode rebuilt: what failed on the way
+
+The rebuilt common mode (fixed loads from replica legs, a common-mode conductance in the core,
+a folded amplifier that is the loop's dominant pole) was brought up on the schematic at the
+five corners, codes 0 and 31. These tries failed first.
+
+| Try | What was seen | Cause and fix |
+|---|---|---|
+| Replica legs with a plain PMOS diode as their load unit | ss_cold, code 31: x 115 mV under `vcm_ref`, steered loads asked for 19% of the sinks against 11% designed | The diode's drain sits at vdd - Vsg, 0.4 to 0.8 V below the tank's drains, so each replica unit carries up to 8% more than a tank load. An LVT cascode now holds the replica unit's drain at `vcm_ref` (XMRXC, XMRYC on `rcas`). |
+| Five-transistor amplifier with a PMOS mirror | tt: x 40 mV above `vcm_ref` with `ctl` at its floor | The PMOS threshold near 1 V puts the mirror node 0.1 V above the input pair's sources, which then sit in triode. The pair now folds into an NMOS mirror. |
+| Level shifter W=16 L=0.5 with 5 kohm of degeneration and a four-unit `ctl` diode | ss_cold, code 31: `ctl` at 0.37 V and the level shifter in triode; ss_hot and ff_hot, code 0: x 11 to 17 mV high with the amplifier at its floor | A two-unit `ctl` diode (ratio 4 and 6 to 12 and 6 steered units), 2 kohm, and a long level shifter (W=6 L=2) whose threshold keeps the floor under the smallest steered current. |
+| Level shifter capped by three trimmed units (XMLG) with 8 steered units on x | The loop reached only 1.4 times the share it used at ss_cold and ss_hot, code 31 (`make cmbudget`) | Steered units raised to 12 on x and 6 on y, compensation to 3 pF: 2.3 times or more. |
+
+## Pushing from the wider loads
+
+Rule 5 doubled the load unit to W=20 L=1 for headroom. The margin at ss_hot rose to 0.25 V,
+but pushing at ss_hot grew from 4.65 to 6.3 MHz. The pair currents change by 0.13% for the
+100 mV step, so the tank capacitance moves. One side's fixed load (W=820 L=1, 0.7 mA) loses
+20 fF of drain capacitance at ss_hot for 0.1 V more Vsd (8.5 fF at tt). Most of it is the
+bias-dependent gate-drain overlap, which scales with the width, not with the distance from
+saturation. Runs of the ac figures at ss_hot, trimmed code, each changing only the fixed loads
+and their replicas:
+
+| Load unit | Pushing at ss_hot |
+|---|---|
+| W=20 L=1 | 6.3 MHz |
+| W=30 L=1 | 6.5 MHz |
+| W=40 L=1 | 6.8 MHz |
+| W=30 L=1.5 | 8.7 MHz |
+| W=10 L=0.5 (kept) | 3.5 MHz before the tank was re-tuned, 2.3 MHz after |
+
+W=10 L=0.5 keeps the W/L, and so the Vdsat and the margin, of W=20 L=1 at half the width. Its
+output conductance is about twice as high, which raised the narrow bandwidth by about 10 MHz at
+every corner. The negative resistor was raised from W=10.14 to W=11.4 (8.2 tail units) to centre
+it again.
