@@ -17,9 +17,10 @@ WORK = ROOT / "build" / "bias"
 PINS = ["trim4", "trim3", "trim2", "trim1", "trim0", "narrow"]
 
 # trim law, from the finger counts in danaif_bias
-I0 = 10e-6 * 16 / 16 * 12 / 23
-RATIO = (1 + 7 / 16, 1 + 13 / 12)
-SHARE = 1 / 19
+I0 = 10e-6 * 16 / 16 * 15 / 36 * 53 / 40
+RATIO = (1 + 7 / 16, 1 + 16 / 15)
+FINE_BASE = 53
+DIODE = 40
 
 # sweep
 CODES = list(range(32))
@@ -43,7 +44,8 @@ POINTS = {**kit.CORNERS, **CROSSINGS}
 def law(code):
     bits = [(code >> k) & 1 for k in range(5)]
     fine = 4 * bits[2] + 2 * bits[1] + bits[0]
-    return I0 * RATIO[0] ** bits[3] * RATIO[1] ** bits[4] * (1 + SHARE * fine)
+    return (I0 * RATIO[0] ** bits[3] * RATIO[1] ** bits[4]
+            * (1 + fine / FINE_BASE) / (1 - fine / DIODE))
 
 
 def fet(kind, name, drain, gate, source, body, width, length=1, fingers=1):

@@ -1,16 +1,23 @@
 * DANAIF bias generator
 *
 * Trim ratios come from finger counts of 8 um fingers, mains and cascodes alike
-*   I0     = 10 uA * XMS3B/XMP3 * XMS4B/XMN4 = 10 uA * 16/16 * 12/23 = 5.22 uA
+*   I0     = 10 uA * XMS3B/XMP3 * XMS4B/XMN4 * XMFB/(XMP5 + XMD0..XMD2)
+*          = 10 uA * 16/16 * 15/36 * 53/40 = 5.52 uA
 *   r3 - 1 = XMS3T/XMS3B = 7/16            (r3 = 1.4375)
-*   r4 - 1 = XMS4T/XMS4B = 13/12           (r4 = 2.083)
-*   s      = XMF0/XMFB = 1/19, with XMF1 = 2 s and XMF2 = 4 s
-*   I_u    = I0 * r3^trim3 * r4^trim4 * (1 + s * (4 trim2 + 2 trim1 + trim0))
-* The counts are fitted to the measured law of f0 against I_u, whose exponent falls
-* from about 0.75 at code 0 to 0.45 or 0.55 at code 31. That leaves the largest steps,
-* about 4 %, at 0 to 1 and at the range boundaries (doc/trimsweep.md). Non-binary
-* fine weights only pay off against a base of 99 or more fingers, which would save
-* under 0.1 % of step and slow p5 by about 1 us at start-up, so the legs stay binary.
+*   r4 - 1 = XMS4T/XMS4B = 16/15           (r4 = 2.067)
+*   k      = 4 trim2 + 2 trim1 + trim0
+*   I_u    = I0 * r3^trim3 * r4^trim4 * (1 + k/53) / (1 - k/40)
+* A fine bit adds its leg (XMF0..XMF2, 1, 2 and 4 fingers) to the 53-finger base and
+* takes as many fingers (XMD0..XMD2) out of the 40-finger p5 diode, which raises every
+* copy of p5. The product is close to geometric in k and grows a little faster towards
+* the top of a range, which offsets the fall of the f0 exponent inside each range
+* (0.78 at code 0 to 0.5 at code 31). Legs that only add to the base shrink the steps by
+* a third across a range, and the largest step stays near 3.6 % even with the fine step
+* scaled per range (doc/failures.md). The counts are fitted to the measured law of f0
+* against I_u on the extracted core, for a largest step of 3.43 % and a span of 2.42 or
+* more (doc/trimsweep.md).
+* The pull-ups and the diode-leg switches are long because at ff_hot the short ones leak
+* a few nA into p5 and shrink every fine bit by about 0.2 %.
 * Matched groups stay on 8 um fingers, and copies of a core unit use exactly that
 * unit (W=4 or W=10, nf=1). The models step in current density between finger
 * widths and between nf = 1 and nf > 1 below about 7 um, by up to 10 %.
@@ -85,13 +92,13 @@ XMS3TC n4 pcas trim3_d vdd sky130_fd_pr__pfet_01v8 W=56 L=0.5 nf=7
 XMW3N trim3_g trim3 p3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pulls the leg off when trim3 is low
-XMW3P trim3_g trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
+XMW3P trim3_g trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * n4 diode
-* 10 to 14.4 uA on 23 fingers, 0.05 V Vdsat, sets I0 against XMS4B
-XMN4 n4_d n4 vss vss sky130_fd_pr__nfet_01v8 W=184 L=2 nf=23
-+ ad=27.84 as=27.84 pd=198.96 ps=198.96
+* 10 to 14.4 uA on 36 fingers, sets I0 against XMS4B
+XMN4 n4_d n4 vss vss sky130_fd_pr__nfet_01v8 W=288 L=2 nf=36
++ ad=42.92 as=42.92 pd=306.73 ps=306.73
 * always-on switch, twice the leg switches for twice their current
 XMN4S n4_s vdd n4_d vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -100,40 +107,55 @@ XMN4C n4 iref n4_s vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=2
 + ad=3.48 as=3.48 pd=24.87 ps=24.87
 
 * stage 4 into p5
-* 12 of 23 fingers
-XMS4B base4_d n4 vss vss sky130_fd_pr__nfet_01v8 W=96 L=2 nf=12
-+ ad=15.08 as=15.08 pd=107.77 ps=107.77
+* 15 of 36 fingers
+XMS4B base4_d n4 vss vss sky130_fd_pr__nfet_01v8 W=120 L=2 nf=15
++ ad=18.56 as=18.56 pd=132.64 ps=132.64
 * always-on switch, matches XMW4T
 XMW4B base4_s vdd base4_d vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode at the density of XMN4C
-XMS4BC p5 iref base4_s vss sky130_fd_pr__nfet_01v8 W=8.35 L=1 nf=1
-+ ad=2.421 as=2.421 pd=17.28 ps=17.28
-* r4 - 1 leg, 13 fingers
-XMS4T trim4_d n4 vss vss sky130_fd_pr__nfet_01v8 W=104 L=2 nf=13
-+ ad=16.24 as=16.24 pd=116.06 ps=116.06
+XMS4BC p5 iref base4_s vss sky130_fd_pr__nfet_01v8 W=6.67 L=1 nf=1
++ ad=1.934 as=1.934 pd=13.92 ps=13.92
+* r4 - 1 leg, 16 fingers
+XMS4T trim4_d n4 vss vss sky130_fd_pr__nfet_01v8 W=128 L=2 nf=16
++ ad=19.72 as=19.72 pd=140.93 ps=140.93
 * trim4 switch, under 5 mV drop
 XMW4T trim4_s trim4 trim4_d vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode at the density of XMN4C
-XMS4TC p5 iref trim4_s vss sky130_fd_pr__nfet_01v8 W=9.04 L=1 nf=1
-+ ad=2.622 as=2.622 pd=18.66 ps=18.66
+XMS4TC p5 iref trim4_s vss sky130_fd_pr__nfet_01v8 W=7.11 L=1 nf=1
++ ad=2.062 as=2.062 pd=14.8 ps=14.8
 
 * p5 diode
-* 5.2 to 15.7 uA on 19 fingers
-XMP5 p5_d p5 vdd vdd sky130_fd_pr__pfet_01v8 W=152 L=1 nf=19
-+ ad=23.2 as=23.2 pd=165.8 ps=165.8
-* cascode, fingers follow the main
-XMP5C p5 pcas p5_d vdd sky130_fd_pr__pfet_01v8 W=152 L=0.5 nf=19
-+ ad=23.2 as=23.2 pd=165.8 ps=165.8
+* 4.2 to 12.4 uA on 33 fixed fingers and up to 7 in XMD0..XMD2
+XMP5 p5_d p5 vdd vdd sky130_fd_pr__pfet_01v8 W=264 L=1 nf=33
++ ad=39.44 as=39.44 pd=281.86 ps=281.86
+* cascode of the whole diode, 40 fingers
+XMP5C p5 pcas p5_d vdd sky130_fd_pr__pfet_01v8 W=320 L=0.5 nf=40
++ ad=47.56 as=47.56 pd=339.89 ps=339.89
+
+* diode legs, each in the diode while its bit is low
+XMD2 diode2_d p5 vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4
++ ad=5.8 as=5.8 pd=41.45 ps=41.45
+* drain switch, width follows the leg
+XMWD2 p5_d trim2 diode2_d vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD1 diode1_d p5 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2
++ ad=3.48 as=3.48 pd=24.87 ps=24.87
+XMWD1 p5_d trim1 diode1_d vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD0 diode0_d p5 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMWD0 p5_d trim0 diode0_d vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ncas stack
-* 4 of 19 fingers, follows I_u without the fine bits
-XMNCF ncas_feed_d p5 vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4
-+ ad=5.8 as=5.8 pd=41.45 ps=41.45
+* 11 fingers, about I_u/5, follows the diode legs but not the fine legs
+XMNCF ncas_feed_d p5 vdd vdd sky130_fd_pr__pfet_01v8 W=88 L=1 nf=11
++ ad=13.92 as=13.92 pd=99.48 ps=99.48
 * cascode, fingers follow the main
-XMNCFC ncas pcas ncas_feed_d vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4
-+ ad=5.8 as=5.8 pd=41.45 ps=41.45
+XMNCFC ncas pcas ncas_feed_d vdd sky130_fd_pr__pfet_01v8 W=88 L=0.5 nf=11
++ ad=13.92 as=13.92 pd=99.48 ps=99.48
 * same density as the nu cascodes
 XMNGD ncas ncas ncas_stack vss sky130_fd_pr__nfet_01v8 W=3.56 L=0.5 nf=1
 + ad=1.032 as=1.032 pd=7.7 ps=7.7
@@ -144,13 +166,13 @@ XMNGT ncas_stack ncas vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=1.5 nf=1
 XCNC ncas vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * fine stage into nu
-* 19 fingers, 1:1 with XMP5
-XMFB fine_d p5 vdd vdd sky130_fd_pr__pfet_01v8 W=152 L=1 nf=19
-+ ad=23.2 as=23.2 pd=165.8 ps=165.8
+* base of 53 fingers
+XMFB fine_d p5 vdd vdd sky130_fd_pr__pfet_01v8 W=424 L=1 nf=53
++ ad=62.64 as=62.64 pd=447.66 ps=447.66
 * cascode, fingers follow the main
-XMFBC nu pcas fine_d vdd sky130_fd_pr__pfet_01v8 W=152 L=0.5 nf=19
-+ ad=23.2 as=23.2 pd=165.8 ps=165.8
-* 4 s leg
+XMFBC nu pcas fine_d vdd sky130_fd_pr__pfet_01v8 W=424 L=0.5 nf=53
++ ad=62.64 as=62.64 pd=447.66 ps=447.66
+* 4-finger leg
 XMF2 fine2_d fine2_g vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4
 + ad=5.8 as=5.8 pd=41.45 ps=41.45
 * cascode, fingers follow the main
@@ -160,9 +182,9 @@ XMF2C nu pcas fine2_d vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4
 XMW2N fine2_g trim2 p5 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pulls the leg off when trim2 is low
-XMW2P fine2_g trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
+XMW2P fine2_g trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2 s leg
+* 2-finger leg
 XMF1 fine1_d fine1_g vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2
 + ad=3.48 as=3.48 pd=24.87 ps=24.87
 * cascode, fingers follow the main
@@ -172,9 +194,9 @@ XMF1C nu pcas fine1_d vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2
 XMW1N fine1_g trim1 p5 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pulls the leg off when trim1 is low
-XMW1P fine1_g trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
+XMW1P fine1_g trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* s leg
+* 1-finger leg
 XMF0 fine0_d fine0_g vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 * cascode, fingers follow the main
@@ -184,7 +206,7 @@ XMF0C nu pcas fine0_d vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
 XMW0N fine0_g trim0 p5 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pulls the leg off when trim0 is low
-XMW0P fine0_g trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
+XMW0P fine0_g trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * nu diode
