@@ -28,8 +28,8 @@ gmid:
 sizing: gmid
 	$(PYTHON) -m danaif.sizing
 
-trimsweep:
-	$(PYTHON) -m danaif.trimsweep
+trimsweep: extract
+	$(PYTHON) -m danaif.trimsweep --extracted
 
 qbudget:
 	$(PYTHON) -m danaif.qbudget

@@ -20,20 +20,20 @@ class Failed:
         self.reason = reason
 
 
-def run(corner, code, out):
+def run(corner, code, out, extracted=False):
     # One folder a code, so that no two workers ever share a deck or a data file
     try:
-        setup = Setup.local(corner, out / corner / f"code{code:02d}")
+        setup = Setup.local(corner, out / corner / f"code{code:02d}", extracted=extracted)
         return corner, code, centre(setup, code)
     except Exception as error:  # noqa: BLE001, a failed point is reported, never dropped
         return corner, code, Failed(f"{type(error).__name__}: {error}")
 
 
-def sweep(corners, out, jobs):
+def sweep(corners, out, jobs, extracted=False):
     tasks = [(corner, code) for corner in corners for code in CODES]
     f0 = {corner: {} for corner in corners}
     with ProcessPoolExecutor(jobs) as pool:
-        results = pool.map(run, *zip(*tasks), [out] * len(tasks))
+        results = pool.map(run, *zip(*tasks), [out] * len(tasks), [extracted] * len(tasks))
         for corner, code, value in results:
             f0[corner][code] = value
     return f0
@@ -120,9 +120,11 @@ def falls(f0):
     return lines
 
 
-def document(command, lines, failed, fallen):
+def document(command, lines, failed, fallen, extracted=False):
+    source = ("on the drawn core from `make extract`, the other blocks from `spice/`" if extracted
+              else "on the schematic netlists in `spice/`")
     text = ["# Trim sweep", "",
-            f"Made by `{command}` on the schematic netlists in `spice/`.", "",
+            f"Made by `{command}` {source}.", "",
             f"Narrow-mode centre frequency at every trim code. The step is the rise from the code "
             f"below, and the trimmed code is the one whose centre lies closest to "
             f"{trim.TARGET / 1e6:g} MHz.", ""]
@@ -145,10 +147,11 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "trimsweep")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "trimsweep.md")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1))
+    parser.add_argument("--extracted", action="store_true", help="the drawn core from make extract")
     args = parser.parse_args(argv)
     command = shlex.join(["python3", "-m", "danaif.trimsweep", *(sys.argv[1:] if argv is None else argv)])
 
-    f0 = sweep(args.corners, args.out.resolve(), args.jobs)
+    f0 = sweep(args.corners, args.out.resolve(), args.jobs, args.extracted)
     lines = tables(f0)
     failed = failures(f0)
     fallen = falls(f0)
@@ -157,7 +160,7 @@ def main(argv=None):
         print(line, file=sys.stderr)
 
     args.doc.parent.mkdir(parents=True, exist_ok=True)
-    args.doc.write_text(document(command, lines, failed, fallen))
+    args.doc.write_text(document(command, lines, failed, fallen, args.extracted))
     return 1 if failed else 0
 
 
