@@ -26,9 +26,10 @@ def bits(code):
 def find_code(f0_of_code, target=TARGET, codes=CODES):
     """Trimmed (code, f0): bisection on a centre frequency that rises with the code.
 
-    Every code is simulated at most once, which takes at most seven runs for 32 codes. On
-    a tie between the two codes around the target we keep the lower one. A centre frequency
-    that is seen to fall between two run codes stops the search.
+    Both end codes are run first, then every code at most once, which takes at most nine runs
+    for 32 codes. On a tie between the two codes around the target we keep the lower one. A
+    centre frequency that is seen to fall between two run codes stops the search, and the end
+    codes make a lone wrong code in the middle show up that way.
     """
     if isinstance(codes, bool) or not isinstance(codes, numbers.Integral) or codes < 1:
         raise ValueError(f"codes must be a positive integer, got {codes!r}")
@@ -54,9 +55,10 @@ def find_code(f0_of_code, target=TARGET, codes=CODES):
                 raise TrimError(f"f0 does not rise with the code: code {low_code} gives "
                                 f"{low_f0 / 1e6:.4f} MHz, code {high_code} gives {high_f0 / 1e6:.4f} MHz")
 
-    # First code at or above the target, by bisection over codes that are run only when needed.
-    # The end codes are not run first, because a corner may have no sensible operating point at
-    # an end code that is far from its trimmed one.
+    f0(0)
+    f0(codes - 1)
+
+    # First code at or above the target, by bisection over codes that are run only when needed
     low, high = 0, codes - 1
     while low < high:
         middle = (low + high) // 2

@@ -77,15 +77,11 @@ def test_find_code_with_fewer_codes():
 # The search no longer runs both end codes first (an end code far from the trimmed one may
 # have no sensible operating point, as code 31 at ss_cold has), so a single wrong code is seen
 # only when it lies next to another run code. These cases are listed misses.
-LONE_WRONG_CODE = pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                                    reason="a lone wrong code is not caught without the end codes")
-
-
 @pytest.mark.parametrize("f0_of_code", [
     lambda code: 500e6 - 5e6 * code,
-    pytest.param(lambda code: 800e6 if code == 15 else geometric(code), marks=LONE_WRONG_CODE),
-    pytest.param(lambda code: 100e6 if code == 15 else geometric(code), marks=LONE_WRONG_CODE),
-    pytest.param(lambda code: 800e6 if code == 23 else geometric(code), marks=LONE_WRONG_CODE),
+    lambda code: 800e6 if code == 15 else geometric(code),
+    lambda code: 100e6 if code == 15 else geometric(code),
+    lambda code: 800e6 if code == 23 else geometric(code),
 ], ids=["falling", "high_middle", "low_middle", "high_quarter"])
 def test_non_rising_trim_raises(f0_of_code):
     with pytest.raises(TrimError, match="does not rise"):

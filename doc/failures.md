@@ -129,11 +129,15 @@ Giving the loops more range (fixed ctl share of 6 or 5 units instead of 9) made 
 fail as well. ss_cold trims at code 13, so the filter in use is not affected, but the case is
 open with the start-up row.
 
-Because of this case the trim search no longer runs both end codes first. An end code that is
-far from the trimmed one can latch like this, and the search then failed on a response with no
-peak in the sweep (ss_cold, mismatch sample 16). The cost is that a lone wrong code in the trim
-law is only caught when the bisection runs a code next to it. The three tests of that are kept
-as expected failures (tests/test_trim.py).
+Because of this case the trim search stopped running both end codes first. An end code that is
+far from the trimmed one could latch like this, and the search then failed on a response with no
+peak in the sweep (ss_cold, mismatch sample 16). The cost was that a lone wrong code in the trim
+law was only caught when the bisection ran a code next to it, and three tests of that were kept
+as expected failures.
+
+The rebuilt common mode closed this case. The x-y ring gain is at most 0.14 and both end codes
+settle at every corner (`make cmbudget`, bench startup), so the search runs the end codes first
+again and the three tests pass.
 
 ## Common mode rebuilt: what failed on the way
 
