@@ -8,6 +8,7 @@ and slew. A failed simulation or an unreadable value stops it with a non-zero ex
 
 import argparse
 import re
+import shlex
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -208,14 +209,23 @@ def case(setup, code, narrow, cells):
 
 
 def corner_rows(corner, out):
+    """Every case of one corner; a case that cannot be simulated is kept with its reason."""
     setup = Setup.local(corner, out / corner)
     cells = setup.workdir / "open_cells.spice"
     cells.write_text(open_cells(setup.netlist.read_text()))
-    code, _ = trimmed_code(setup)
+    try:
+        code, _ = trimmed_code(setup)
+    except Exception as error:
+        return [{"corner": corner, "code": "?", "mode": "both", "trimmed": False,
+                 "error": f"trim search: {str(error).splitlines()[0]}"}]
     rows = []
     for test_code in sorted({0, code, 31}):
         for narrow in (True, False):
-            row = case(setup, test_code, narrow, cells)
+            try:
+                row = case(setup, test_code, narrow, cells)
+            except Exception as error:
+                row = {"code": test_code, "mode": "narrow" if narrow else "wide",
+                       "error": str(error).splitlines()[0]}
             row["corner"] = corner
             row["trimmed"] = test_code == code
             rows.append(row)
@@ -238,32 +248,72 @@ COLUMNS = [
 ]
 
 
+def table(rows):
+    lines = ["| " + " | ".join(title for title, _, _ in COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
+    for row in rows:
+        if "error" in row:
+            lines.append(f"| {row['corner']} | {row['code']} | {row['mode']} | failed: {row['error']} |"
+                         + " |" * (len(COLUMNS) - 4))
+            continue
+        cells = []
+        for _, key, fmt in COLUMNS:
+            text = fmt.format(row[key])
+            cells.append(f"**{text}**" if key == "code" and row["trimmed"] else text)
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def summary(rows):
+    good = [row for row in rows if "error" not in row]
+    if not good:
+        return ["No case could be simulated."]
+    ugf = [row[f"ugf_{loop}_mhz"] for row in good for loop in LOOPS]
+    reach = [row[f"reach_{n}"] / row[f"used_{n}"] for row in good for n in "xy"]
+    return [
+        f"Unity gain from {min(ugf):.2f} to {max(ugf):.2f} MHz, a spread of {max(ugf) / min(ugf):.2f} to 1.",
+        f"Largest ring gain {max(row['ring'] for row in good):+.3f}.",
+        f"Least phase margin {min(min(row['pm_x_deg'], row['pm_y_deg']) for row in good):.1f} degrees.",
+        f"Least slew {min(min(row['slew_x_v_us'], row['slew_y_v_us']) for row in good):.1f} V/us.",
+        f"Least reach over use {min(reach):.2f}.",
+        f"Least load margin at code 31 {min(min(r['load_x_v'], r['load_y_v']) for r in good if r['code'] == 31):+.3f} V.",
+    ]
+
+
+def document(command, lines, notes):
+    text = ["# Common-mode budget", "",
+            f"Made by `{command}` on the schematic netlists in `spice/` (the core without its wire",
+            "loads, because device probes need the schematic's instance names). The trimmed code of each",
+            "corner is in bold. Used is the steered loads' share of the node's load current at balance,",
+            "positive when they add current, and reach is the share they carry with the amplifier at its",
+            "upper end and the nodes held where they were. The ring gain is the DC gain from pair A's",
+            "gates around y and pair B back to x, and the node poles are the -3 dB points of each node",
+            "pair's common-mode impedance, both with the two loops held open at their operating point.",
+            "Margins are Vds - Vdsat. Unity gain and phase margin come from double injection at the",
+            "amplifier output (bench cmfb), and the slew is the smaller of the amplifier's output",
+            "currents over the capacitance at its output.", ""]
+    return "\n".join(text + lines + [""] + notes) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", nargs="+", default=list(kit.CORNERS))
     parser.add_argument("--out", type=Path, default=Path("build/cmbudget"))
+    parser.add_argument("--doc", type=Path, default=Path("doc/cmbudget.md"))
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
+    command = shlex.join(["python3", "-m", "danaif.cmbudget", *(sys.argv[1:] if argv is None else argv)])
 
     count = len(args.corners)
     with ProcessPoolExecutor(args.jobs) as pool:
         results = list(pool.map(corner_rows, args.corners, [args.out] * count))
     rows = [row for rows in results for row in rows]
 
-    print("| " + " | ".join(title for title, _, _ in COLUMNS) + " |")
-    print("|" + "---|" * len(COLUMNS))
-    for row in rows:
-        cells = []
-        for _, key, fmt in COLUMNS:
-            text = fmt.format(row[key])
-            cells.append(f"**{text}**" if key == "code" and row["trimmed"] else text)
-        print("| " + " | ".join(cells) + " |")
-
-    ugf = [row[f"ugf_{loop}_mhz"] for row in rows for loop in LOOPS]
-    print(f"\nUnity gain spread: {min(ugf):.2f} to {max(ugf):.2f} MHz, {max(ugf) / min(ugf):.2f} to 1")
-    print(f"Largest ring gain: {max(row['ring'] for row in rows):+.3f}")
-    print(f"Least reach over use: {min(row[f'reach_{n}'] / row[f'used_{n}'] for row in rows for n in 'xy'):.2f}")
-    return 0
+    lines = table(rows)
+    notes = summary(rows)
+    print("\n".join(lines + [""] + notes))
+    args.doc.parent.mkdir(parents=True, exist_ok=True)
+    args.doc.write_text(document(command, lines, notes))
+    return 1 if any("error" in row for row in rows) else 0
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ import argparse
 import contextlib
 import io
 import re
+import shlex
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -57,12 +58,33 @@ def startup(setup):
     return {"error_mv": spice.value(out, "error_mv")}
 
 
+def bias_block(setup):
+    """The bias block's own bench at this crossing; its verdict line becomes a figure."""
+    from bench import bias_law
+
+    corner = setup.corner
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        rows, off = bias_law.measure(corner)
+        failures = bias_law.report(corner, rows, off)
+    figures = {name[len(corner) + 1:]: value for name, value in printed(out.getvalue()).items()
+               if name.startswith(corner + "_")}
+    figures["bias_checks_failed"] = float(len(failures))
+    if failures:
+        figures["failed_checks"] = ", ".join(failures)
+    return figures
+
+
 BENCHES = {
     "ac": lambda setup: run_bench(ac.main, setup),
     "step": lambda setup: run_bench(step.main, setup),
     "cmfb": lambda setup: run_bench(cmfb.main, setup),
     "startup": startup,
+    "bias": bias_block,
 }
+
+BIAS_FIGURES = ("span", "step_max_pct", "law_err_max_pct", "x_load_err_max_pct", "push_max_pct",
+                "vcm_ref_min", "vcm_ref_max", "tail_margin_min")
 
 
 def verdict(name, value):
@@ -86,27 +108,33 @@ def point(job):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=Path("build/crossings"))
+    parser.add_argument("--doc", type=Path, default=Path("doc/crossings.md"))
     parser.add_argument("--benches", nargs="+", default=list(BENCHES), choices=list(BENCHES))
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--extracted", action="store_true", help="the drawn core from make extract")
     args = parser.parse_args(argv)
+    command = shlex.join(["python3", "-m", "danaif.crossings", *(sys.argv[1:] if argv is None else argv)])
 
     jobs = [(crossing, bench, args.out, args.extracted) for bench in args.benches for crossing in CROSSINGS]
     failed = False
     with ProcessPoolExecutor(args.jobs) as pool:
         results = list(pool.map(point, jobs))
+    lines = []
     for bench in args.benches:
-        print(f"\n### {bench}\n")
-        print("| Crossing | Figures |")
-        print("|---|---|")
+        lines += ["", f"## {bench}", "", "| Crossing | Figures |", "|---|---|"]
         for crossing, name, figures, error in results:
             if name != bench:
                 continue
             if figures is None:
                 failed = True
-                print(f"| {crossing} | failed: {error} |")
+                lines.append(f"| {crossing} | failed: {error} |")
                 continue
             cells = []
+            if bench == "bias":
+                cells = [f"{figure} {figures[figure]:.4g}" for figure in BIAS_FIGURES]
+                if figures["bias_checks_failed"]:
+                    failed = True
+                    cells.append(f"out of the block bench's own limits in {figures['failed_checks']}")
             for figure, value in figures.items():
                 if figure in LIMITS or figure == "trim_code":
                     note = verdict(figure, value)
@@ -115,7 +143,17 @@ def main(argv=None):
             if bench == "cmfb":
                 ugf = [v for k, v in figures.items() if k.startswith("ugf_")]
                 cells.append(f"unity gain {min(ugf):.2f} to {max(ugf):.2f} MHz")
-            print(f"| {crossing} | {', '.join(cells)} |")
+            lines.append(f"| {crossing} | {', '.join(cells)} |")
+    print("\n".join(lines))
+
+    view = "the drawn core extracted" if args.extracted else "the schematic netlists in `spice/`"
+    head = ["# Crossings", "",
+            f"Made by `{command}` on {view}, outside CI. Each bench runs once at each crossing",
+            "with the limits of its rows. Points: " + ", ".join(
+                f"{name} ({process}, {vdd} V, {temp} C, passives {passives})"
+                for name, (process, vdd, temp, passives) in CROSSINGS.items()) + "."]
+    args.doc.parent.mkdir(parents=True, exist_ok=True)
+    args.doc.write_text("\n".join(head + lines) + "\n")
     return 1 if failed else 0
 
 

@@ -112,3 +112,83 @@ project shows the case today.
        that follows the current, and the simulated spread of the narrow bandwidth over the five
        corners is 6 MHz (doc/failures.md). Cascoding the pairs was tried and made it worse.
      - Rows bw_narrow and bw_narrow_mismatch; ``make qbudget``
+   * - DR12
+     - ss_cold, code 31 latched from rest (x 0.985 V, y 1.436 V against ``vcm_ref`` 1.146 V). The
+       fixed ``ctl`` share from ``nbias`` overwhelmed the ``ctl`` diode, both loops sat at the end
+       of their range, and pair A's tail was in triode.
+     - Blocks startup
+     - The fixed loads copy replica legs (``pbias_x``, ``pbias_y``) in which load units feed the
+       node's own mix of sinks at the tank's gate, tail and drain voltages: on x 8 pair-density,
+       2 loss-density and 1 switched negative-resistor unit and a quarter of the common-mode
+       conductance, on y 4 pair units and the same quarter. An LVT cascode holds each replica
+       unit's drain at ``vcm_ref``. The tank's fixed loads are about 0.9 of the sinks, so the
+       steered loads always add current. The ``ctl`` fixed share is gone.
+     - Row startup from rest at codes 0 and 31, five corners, extracted core; ``make cmbudget``
+       (steered share used 7.7 to 13.6%, reach 2.3 times the use or more, schematic core)
+   * - DR13
+     - Loop unity gain spread 70 to 1, a 0.6 MHz zero left a slow tail, and the amplifier slewed
+       at 0.1 to 0.3 V/us.
+     - Blocks startup, cm_stability
+     - The amplifier is the dominant pole: a folded NMOS pair degenerated to about 28 uS, 3 pF at
+       its output, no zero. A 2 kohm degenerated level shifter drives a two-unit ``ctl`` diode,
+       so the loop gain does not follow the operating point.
+     - Row cm_stability, the cmfb bench printing every loop's unity gain; ``make cmbudget``
+       (unity gain 0.96 to 2.9 MHz, slew 6.2 V/us or more)
+   * - DR14
+     - The loads arrived before the sinks, so the tank sat at vdd until 1.45 us at tt, code 0.
+     - Blocks startup
+     - The fixed loads carry no current until the replica's sinks, which are ``nbias`` units,
+       do. Three ``nbias`` units (XMLG) cap each level shifter, so the steered loads also wait for
+       ``nbias`` and their range follows the trimmed current.
+     - Row startup; start-up plot at ss_cold, code 31 (``doc/startup_ss_cold.png``, ``make
+       startplot``)
+   * - DR15
+     - Pushing was 4.65 MHz at ss_hot, with the fixed x loads 0.11 V above Vdsat at 1.62 V.
+     - Blocks pushing
+     - Rule 5 first doubled the load unit (W=20 L=1) for 0.25 V of margin, which made pushing
+       6.3 MHz: the bias-dependent gate-drain overlap of the loads scales with their width. The
+       load unit is now W=10 L=0.5, with the same W/L and margin at half the width
+       (doc/failures.md).
+     - Row pushing (2.78 MHz or less, extracted core); load margins in ``make cmbudget``
+   * - DR16
+     - The trim steps were estimated, never simulated. A 3.6% step leaves 1.8% of residual.
+     - Risks centre
+     - All 32 codes are simulated at five corners (``make trimsweep``). The ratios were refitted
+       to the measured law. The largest step is still over 3.5% (see DR5).
+     - ``make trimsweep``, ``doc/trimsweep.md``; row centre
+   * - DR17
+     - With the loops open the y node's common-mode pole sat at 0.5 to 4.5 MHz, inside the loop
+       window.
+     - Blocks cm_stability
+     - A diode beside an equal cross-coupled device (XMGX, XMGY, W=2 L=4) on each tank node adds
+       about 100 uS per side in common mode and none in differential mode. It moves the node
+       pole to 12.6 MHz or more, above the loop's crossover.
+     - ``make cmbudget`` (node poles with both loops held); row cm_stability
+   * - DR18
+     - A 0.15 V tail margin cannot bring the x-y ring gain under 0.5 (4.4 at tt, code 31).
+     - Blocks startup
+     - The same common-mode conductance raises G_x and G_y, so the tails stay at L=1 and the
+       nbias feed keeps its size.
+     - ``make cmbudget`` (ring gain 0.14 or less, measured by holding pair A's gates)
+   * - DR19
+     - Rules 2 and 5 did not both fit at ss_hot, code 31: lowering x for load margin drops the
+       tails into triode.
+     - Blocks pushing, startup
+     - ``vcm_ref`` is unchanged. The loads hold 0.27 to 0.31 V of margin at ss_hot's trimmed
+       code and stay saturated at code 31 (0.19 V). Pushing turned out to follow the loads'
+       width more than their margin (DR15).
+     - ``make cmbudget``; row pushing
+   * - DR20
+     - Holding the loads until ``nbias`` was valid would have deadlocked the first cut, in which
+       ``vcm_ref`` came from ``pbias`` and the ``nbias`` cascode from ``vcm_ref``.
+     - Blocks startup
+     - ``vcm_ref`` and the ``nbias`` feed hang on their own PMOS diode (``pv``) on a copy of the
+       trimmed unit current, then come the replica legs and the loads: no circular wait.
+     - Row startup; ``doc/startup_ss_cold.png``
+   * - DR21
+     - A replica matched to the gyrator tails alone leaves out the loss element, whose tail sits
+       lower and sinks less. Fixed loads equal to it would leave a remainder of the wrong sign.
+     - Risks startup
+     - The x replica holds the loss element at its own density (XMRXL, XMRXLT), and the fixed
+       share sits about 10% under the sinks.
+     - ``make cmbudget`` (used share with its sign, positive at every corner, code and mode)
