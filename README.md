@@ -4,61 +4,44 @@ DANAIF is a fully differential band-pass filter IP for the 400 to 403 MHz band o
 small-satellite receiver, placed between the LNA and the mixer. It is built on SKY130
 (sky130A) at 1.8 V. The filter is a second-order tank made of a gyrator-C active inductor and
 MIM capacitors. A cross-coupled negative resistor, switched by the `narrow` pin, cancels most of
-the tank loss for a narrow band of about 30 MHz, and a 5-bit trim centres it on 401.5 MHz at
-every corner. Every analog block is a hand-written SPICE subcircuit on the kit's devices.
+the tank loss for a narrow band of about 25 MHz, and a 5-bit trim centres it on 401.5 MHz at
+every corner. Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the
+core (active inductor, negative resistor and tank capacitors) is drawn by a gdstk script and
+simulated from its extraction.
 
 ```
-            +--------+  xp,xn  +-------------------------------+  xp,xn  +--------+
-inp,inn --->| gm_in  |-------->| danaif_core                   |-------->| buf x2 |---> outp,outn
-            +--------+         |   ai: gyrator, C_x, C_y, loss  |         +--------+    0.5 pF each
-                               |   nr: cross-coupled pair       |
-                               +-------------------------------+
-                                    ^ x loads        ^ y loads
-                                 cmfb (x)         cmfb (y)
-   iref, trim4..trim0, narrow ---> bias ---> trimmed current, load currents, vcm_ref
+            +--------+  xp,xn  +--------------------------------+  xp,xn  +--------+
+inp,inn --->| gm_in  |-------->| danaif_core (drawn, extracted) |-------->| buf x2 |---> outp,outn
+            +--------+         |   gyrator pairs A and B, C_x,   |         +--------+    0.5 pF each
+                               |   C_y, loss element, common-    |
+                               |   mode conductance, loads,      |
+                               |   cross-coupled pair            |
+                               +--------------------------------+
+                                    ^ ctlx            ^ ctly
+                                 cmfb (x)          cmfb (y)
+   iref, trim4..trim0, narrow ---> bias ---> trimmed current, replica load gates, vcm_ref
 ```
 
 ## Results
 
-All figures are from the schematic (estimated wire loads, no extraction), made by
-`signoff run signoff/danaif.toml` (the CI run) at the five corners of the specification. The
-core is not drawn yet, so no figure is extracted. "Met" means met at every corner of the row.
+RESULTS_TABLE
 
-| Row | Figure | Limit | Worst (corner) | Range over corners | Status |
-|---|---|---|---|---|---|
-| function_tt | tone.select_db | at least 14 dB | 18.17 dB (tt) | | met |
-| function | tone.select_db | at least 14 dB | 16.74 dB (ff_cold) | 16.74 to 19.37 dB | met |
-| centre | ac.f0_mhz | 393.47 to 409.53 MHz | 404.86 MHz (ss_cold) | 398.32 to 404.86 MHz | met |
-| bw_narrow | ac.bw_narrow_mhz | 20 to 40 MHz | 24.80 MHz (ff_hot) | 24.80 to 29.60 MHz | met |
-| bw_wide | ac.bw_wide_mhz | at least 100 MHz | 113.49 MHz (ff_hot) | 113.49 to 119.86 MHz | met |
-| gain_narrow | ac.gain_narrow_db | at least 3 dB | 19.14 dB (ff_cold) | 19.14 to 21.00 dB | met |
-| gain_wide | ac.gain_wide_db | at least 3 dB | 7.24 dB (ff_cold) | 7.24 to 8.01 dB | met |
-| pushing | ac.push_mhz | at most 4 MHz | 4.65 MHz (ss_hot) | 1.55 to 4.65 MHz | open |
-| psrr | mismatch.rejection_db, 16 samples a corner | at least 20 dB | 34.0 dB (ff_hot, sample 8) | 34.0 to 64.9 dB | met |
-| bw_narrow_mismatch | mismatch.bw_narrow_mhz, 16 samples a corner | 20 to 40 MHz | 23.93 MHz (ff_hot, sample 8) | 23.93 to 31.52 MHz | met |
-| step_trim | step.decay_trim | at most 0.5 | 0.0199 (ff_hot) | 0.0098 to 0.0199 | met |
-| step_code0 | step.decay_code0 | at most 0.5 | 0.0247 (ss_hot) | 0.0094 to 0.0247 | met |
-| step_code31 | step.decay_code31 | at most 0.5 | 0.0633 (ff_cold) | 0.0024 to 0.0633 | met |
-| power | power.narrow_mw | at most 10 mW | 5.34 mW (tt) | | met |
-| cm_stability | cmfb.pm_deg | at least 45 degrees | 28.2 degrees (ff_cold) | 28.2 to 68.8 degrees | open |
-| startup | startup.error_mv | at most 30 mV | 893 mV (ff_cold) | 317 to 893 mV | open |
-| model_f0 | model.f0_error_pct | at most 1.5% | not measured | | open, model not built |
-| noise (stretch) | noise.input_nv | at most 8 nV/rtHz | 13.43 nV/rtHz (tt) | | missed |
-| p1db (stretch) | p1db.input_dbm | at least -30 dBm | -47.96 dBm (tt) | | missed |
-
-Only a `SIGNOFF PASS` verdict of `signoff` is a sign-off. The present verdict is
-`SIGNOFF OPEN`: every failing item is on the pending list, `signoff/pending`, with its reason
-and best figure. The design failures met so far, with the tries on each open row, are in
-`doc/failures.md`, and the review table of the plan is `doc/design_review.rst`.
+Only a `SIGNOFF PASS` verdict of `signoff` is a sign-off. The verdict of `signoff/danaif.toml`
+is `SIGNOFF OPEN`: every failing item is on the pending list, `signoff/pending`, with its reason.
+The drawn core's own configuration, `signoff/danaif_core.toml`, ends `SIGNOFF PASS` (KLayout and
+Magic DRC, LVS, C extraction, its two capacitance rows and the planted layout fault). The design
+failures met on the way are in `doc/failures.md`, and the review table of the plan is
+`doc/design_review.rst`.
 
 ![Trimmed response at tt](doc/response_tt.png)
 
-The plot is the output of `make response` (schematic, tt, trim code 15).
+The plot is the output of `make response` (schematic netlists, tt).
 
 ## Getting started
 
-The project needs the sky130A kit under `$PDK_ROOT`, ngspice 45 and `signoff`, the project's
-sign-off tool, on the PATH. Python packages are in `requirements.txt`.
+The project needs the sky130A kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KLayout and
+`signoff`, the project's sign-off tool, on the PATH. Python packages, gdstk among them, are in
+`requirements.txt`.
 
 ```
 python3 -m pip install -r requirements.txt
@@ -73,8 +56,9 @@ which CI runs through `.ci/run`, is
 make check
 ```
 
-It runs the unit tests of the measurement and trim code, then `signoff run` on
-`signoff/danaif.toml`, and prints `signoff/pending`.
+It runs the unit tests of the measurement and trim code, draws the core (`make layout`), then
+runs `signoff run` on `signoff/danaif_core.toml` and on `signoff/danaif.toml`, and prints
+`signoff/pending`.
 
 ## Pins
 
@@ -95,21 +79,38 @@ The subcircuit `danaif` in `spice/danaif.spice` has the port order
 | Subcircuit | File | Function |
 |---|---|---|
 | `danaif_gm_in` | `spice/danaif_gm_in.spice` | NMOS input pair on the trimmed current, inputs AC-coupled by MIM capacitors |
-| `danaif_ai` | `spice/danaif_ai.spice` | Two identical NMOS pairs back to back, PMOS loads, MIM capacitors on x and y, and the loss element |
-| `danaif_nr` | `spice/danaif_nr.spice` | Cross-coupled NMOS pair across x, its tail switched by `narrow` |
-| `danaif_cmfb` | `spice/danaif_cmfb.spice` | Poly sense resistors, folded NMOS-input error amplifier and the `ctl` diode that steers part of the loads. One instance holds x, a second holds y |
+| `danaif_core` | `spice/danaif_core.spice` | The drawn cell: two identical NMOS pairs back to back, the loss element, the common-mode conductance, PMOS loads, MIM capacitors on x and y, and the cross-coupled negative resistor with its switched tail |
+| `danaif_cmfb` | `spice/danaif_cmfb.spice` | Poly sense resistors, a folded NMOS-input error amplifier that is the loop's dominant pole, and a degenerated level shifter into the `ctl` diode of the steered loads. One instance holds x, a second holds y |
 | `danaif_buf` | `spice/danaif_buf.spice` | NMOS source follower with a fixed current sink |
-| `danaif_bias` | `spice/danaif_bias.spice` | Mirrors from `iref`, the multiplying trim, load currents, the `narrow` switch of the NR load share, and the replica that makes `vcm_ref` |
-| `danaif_core` | `spice/danaif_core.spice` | `danaif_ai` and `danaif_nr`, the level to be drawn |
+| `danaif_bias` | `spice/danaif_bias.spice` | Mirrors from `iref`, the multiplying trim, `vcm_ref` and `nbias` on their own PMOS diode, and the replica legs that make the gates of the fixed loads |
 | `danaif` | `spice/danaif.spice` | Top level with the estimated wire loads between blocks |
 
-The trim is multiplying: `trim3` scales the current by 1.44, `trim4` by 2.08, and `trim2` to
-`trim0` add binary steps of 1/19 (5.3%) of the range current. That makes current steps of 4.0%
-to 5.9% and, on the schematic, frequency steps of 1.8% to 4.0% (`doc/trimsweep.md`, with the
-fit in `doc/early_risks.md`). The loss element runs at 3.5 times the gyrator's current density. This keeps the
-narrow bandwidth within a few MHz over corners, because its gm falls against the gyrator's
-where the trimmed current is high, and cancels the output conductances that grow with it
-(`doc/early_risks.md`).
+### Common mode
+
+Both node pairs sit at `vcm_ref`, which a replica makes from the trimmed current (a diode at the
+gyrator pair's density over a triode foot). The fixed PMOS loads take their gate from replica
+legs in which load units feed the node's own mix of sinks at the tank's voltages: on x the
+gyrator pair, the input pair, the loss element at its own density and a unit of the negative
+resistor switched by `narrow`, on y the gyrator pair, and on both a quarter of the common-mode
+conductance. An LVT cascode holds each replica unit's drain at `vcm_ref`, where the tank's loads
+sit. The fixed loads carry about 90% of the sinks' current, and the steered loads, driven by
+each loop, add the rest.
+
+On every tank node a diode sits beside an equal cross-coupled device. Together they give about
+100 uS per side in common mode and none in differential mode. This keeps the gain around the
+x-y-x ring through the tails under 0.14, so no code can latch, and puts each node's common-mode
+pole at 12 MHz or more. The error amplifier is then the loop's dominant pole (3 pF, unity gain
+near 1 to 3 MHz). The start order has no circular wait: `vcm_ref` and `nbias` come from their
+own diode on a copy of the unit current, the replica legs follow `nbias`, and the steered loads
+wait for `nbias` through the units that cap each level shifter. `make cmbudget` measures all of
+this at the five corners (`doc/cmbudget.md`), and `doc/startup_ss_cold.png` shows a start from
+rest at ss_cold, code 31.
+
+### Trim
+
+The trim is multiplying: `trim3` and `trim4` switch two cascaded mirror ratios, which make four
+geometric ranges, and `trim2` to `trim0` add binary steps of the range current. `make trimsweep`
+simulates all 32 codes at the five corners (`doc/trimsweep.md`).
 
 ## Benches
 
@@ -120,27 +121,34 @@ where the trimmed current is high, and cancels the output conductances that grow
 | `step` | `bench/step.py` | Decay of the narrow-mode step response at the trimmed code and codes 0 and 31 |
 | `power` | `bench/power.py` | Narrow-mode supply power at the trimmed code, from a transient |
 | `mismatch` | `bench/mismatch.py` | Supply rejection and narrow bandwidth of each mismatch sample, trimmed on its own |
-| `cmfb` | `bench/cmfb.py` | Phase margin of both common-mode loops by Middlebrook's double injection |
-| `startup` | `bench/startup.sp` | Common-mode and differential error after a supply ramp and a differential kick |
+| `cmfb` | `bench/cmfb.py` | Phase margin and unity gain of both common-mode loops by Middlebrook's double injection, both modes, codes 0 and 31 |
+| `startup` | `bench/startup.sp` | Common-mode and differential error after a supply ramp and a differential kick, codes 0 and 31 |
 | `noise`, `p1db` | `bench/noise.py`, `bench/p1db.py` | Stretch rows at tt |
+| `core_cap` | `bench/core_cap.py` | Node capacitance of the drawn core alone (configuration `signoff/danaif_core.toml`) |
 
 The Python code that finds the centre, bandwidth (with the rule that a rising phase through
-the centre means an unstable tank), rejection, decay, tone gains, phase margin and
-compression is in `danaif/measure.py`, the trim search in `danaif/trim.py`. Both have tests in
-`tests/`, with inputs written here in `tests/cases/`.
+the centre means an unstable tank), rejection, decay, tone gains, phase margin, loop crossover
+and compression is in `danaif/measure.py`, the trim search in `danaif/trim.py`. Both have tests
+in `tests/`, with inputs written here in `tests/cases/`. The planted faults are patches in
+`tests/faults/`, applied to a copy by `signoff`: the error amplifier's inputs swapped (caught by
+row startup) and the negative resistor's quad wired as two diodes (caught by LVS).
 
 ## Other commands
 
 | Command | What it does |
 |---|---|
-| `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 at the five corners, in `build/gmid/` |
-| `make sizing` | Widths of the tank's devices from their budgets and the gm/ID tables, beside the netlist's widths (the netlist values were then set from whole-filter runs) |
-| `make trimsweep` | Narrow-mode centre at all 32 trim codes and every corner, with the step between codes, in `doc/trimsweep.md` |
+| `make layout` | Draws the core (`layout/danaif_core.py`) into `build/gds/danaif_core.gds` |
+| `make extract` | C-only extraction of the drawn core, `build/extracted/danaif_core.spice` |
+| `make layout-plot` | `doc/layout_core.png`, with the klayout module of `$PYTHON_EXE` |
+| `make cmbudget` | Common-mode budget at the five corners, codes 0, trimmed and 31, both modes (`doc/cmbudget.md`) |
+| `make crossings` | The ac, step, cmfb and start-up benches and the bias block's bench at the four crossings of the specification's ranges, extracted core (`doc/crossings.md`) |
+| `make trimsweep` | Centre at all 32 trim codes and every corner, with the step between codes (`doc/trimsweep.md`) |
+| `make startplot` | Start-up from rest at ss_cold, code 31, extracted core (`doc/startup_ss_cold.png`) |
 | `make qbudget` | Conductance budget of the tank at the trimmed code (tt, ss_hot, ff_cold) |
-| `python3 bench/bias_law.py` | Trim law, load copies, supply pushing and `vcm_ref` of the bias block alone |
-| `python3 -m bench.cmfb_block` | The common-mode loop block on a stand-in tank, as it was designed |
+| `make gmid`, `make sizing` | gm/ID tables of the kit's devices at the five corners, and the first sizing from them |
+| `python3 bench/bias_law.py` | Trim law, replica load units, supply pushing and `vcm_ref` of the bias block alone |
 
 ## Not built yet
 
-The drawn core (gdstk script and extraction), the Verilog-A model and its bench, the planted
-faults and the crossing runs are not built. They are listed in `signoff/pending`.
+The Verilog-A model, its bench (row model_f0) and the planted fault that moves a figure of the
+model are not built. They are listed in `signoff/pending`.

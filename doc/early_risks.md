@@ -134,16 +134,6 @@ the drawn core must keep.
 
 ## Crossings
 
-`make crossings` runs the trim search and both responses of the whole filter at four points
-between the corners: slow devices cold at the highest supply, fast devices hot at the lowest
-supply, and the passives at the other end from the transistors (schematic).
-
-| Crossing | Code | f0 (MHz) | Narrow bandwidth (MHz) | Wide bandwidth (MHz) | Narrow gain (dB) | Wide gain (dB) |
-|---|---|---|---|---|---|---|
-| ss, 1.98 V, -40 C, passives high | 12 | 399.3 | 29.3 | 120.7 | 19.6 | 7.5 |
-| ff, 1.62 V, 85 C, passives low | 16 | 395.1 | 28.3 | 115.5 | 19.8 | 7.8 |
-| ss, 1.62 V, 85 C, passives low | 17 | 400.2 | 26.8 | 113.1 | 19.9 | 7.6 |
-| ff, 1.98 V, -40 C, passives high | 12 | 401.2 | 31.3 | 125.5 | 19.5 | 7.6 |
-
-Every figure is within its row. Only these ac figures were run at the crossings. The loop
-stability, start-up and step benches, and the block fixtures of the bias and the loop, were not.
+The first crossing run covered only the ac figures of the first cut, all within their rows. Every
+bench now runs at the four crossings on the drawn core, and `doc/crossings.md` holds that
+record.
