@@ -1,11 +1,16 @@
 """Capacitance from each tank node of danaif_core to ground, from its AC admittance at 401.5 MHz."""
 
+import argparse
 import os
 import re
 import sys
 from pathlib import Path
 
-from danaif import spice
+from danaif import kit, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+VIEWS = {"schematic": ROOT / "spice" / "danaif_core.spice",
+         "extracted": ROOT / "build" / "extracted" / "danaif_core.spice"}
 
 FREQUENCY = 401.5e6
 COMMON_MODE = 1.05
@@ -15,7 +20,6 @@ UNIT_CURRENT = 11.5e-6
 BIAS = [
     ("nbias", "nb"),      # nfet diode, one nbias copy
     ("pbias", "pb"),      # pfet diode, one load unit
-    ("pnr", "pb"),        # load share of the negative resistor
     ("ctl", "pb"),        # steered loads at the fixed loads' bias
     ("narrow", "vdd"),    # negative resistor on
     ("vdd", "vdd"),
@@ -67,7 +71,45 @@ print c
 """
 
 
-def main():
+def capacitances(header, netlist, vdd, workdir):
+    names = ports(netlist)
+    tank = [port for port in names if port in ("xp", "xn", "yp", "yn")]
+    pins = [node(port, tank) for port in names]
+    found = {}
+    # one node pair driven differentially, the other held by its sources
+    for driven in ("x", "y"):
+        out = spice.run(deck(header, netlist, vdd, pins, tank, driven), workdir, name=f"core_cap_{driven}")
+        found[driven] = spice.value(out, "c")
+    return found
+
+
+def compare(corners):
+    """Schematic (no wire loads) against the extraction of make extract, outside signoff."""
+    print("| Corner | x schematic (pF) | x extracted (pF) | y schematic (pF) | y extracted (pF) |")
+    print("|---|---|---|---|---|")
+    for corner in corners:
+        work = ROOT / "build" / "core_cap" / corner
+        work.mkdir(parents=True, exist_ok=True)
+        header = work / "header.spice"
+        header.write_text(kit.corner_header(corner))
+        values = {}
+        for view, netlist in VIEWS.items():
+            if not netlist.is_file():
+                raise FileNotFoundError(f"{netlist} missing: run make extract")
+            values[view] = capacitances(header, netlist, kit.CORNERS[corner][1], work / view)
+        print(f"| {corner} | {values['schematic']['x']:.3f} | {values['extracted']['x']:.3f} | "
+              f"{values['schematic']['y']:.3f} | {values['extracted']['y']:.3f} |")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--compare", nargs="*", metavar="CORNER",
+                        help="print schematic against extracted capacitance at these corners, outside signoff")
+    args = parser.parse_args(argv)
+    if args.compare is not None:
+        return compare(args.compare or ["tt", "ss_hot", "ff_cold"])
+
     need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
     missing = [name for name in need if not os.environ.get(name)]
     if missing:
@@ -75,14 +117,8 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"])
     workdir = Path(os.environ["SIGNOFF_DIR"])
 
-    names = ports(netlist)
-    tank = [port for port in names if port in ("xp", "xn", "yp", "yn")]
-    pins = [node(port, tank) for port in names]
-    # one node pair driven differentially, the other held by its sources
-    for driven in ("x", "y"):
-        text = deck(header, netlist, os.environ["SIGNOFF_VDD"], pins, tank, driven)
-        out = spice.run(text, workdir, name=f"core_cap_{driven}")
-        print(f"c{driven}_pf = {spice.value(out, 'c'):.4f}")
+    for driven, value in capacitances(header, netlist, os.environ["SIGNOFF_VDD"], workdir).items():
+        print(f"c{driven}_pf = {value:.4f}")
     return 0
 
 

@@ -655,9 +655,6 @@ def main(netlist=NETLIST):
     draw_wiring(drawing, extent, ports)
     place_capacitors(drawing, caps, cells, links, bar)
     write(drawing)
-
-    # the schematic that LVS compares: this cell without its estimated wire loads
-    (WORK / f"{CELL}.spice").write_text(re.sub(r"(?im)^cw\S*\s.*\n", "", netlist.read_text()))
     (x0, y0), (x1, y1) = drawing.cell.bounding_box()
     print(f"{GDS.relative_to(ROOT)}: {len(devices)} devices, {x1 - x0:.1f} by {y1 - y0:.1f} um")
 

@@ -64,14 +64,13 @@ first, so no stale layout is left behind.
 
 | Command | Result |
 |---|---|
-| `make layout` | writes the GDS, and the LVS schematic `build/layout/danaif_core.spice` |
+| `make layout` | writes the GDS |
 | `make layout-plot` | renders `doc/layout_core.png` with the klayout module of `$PYTHON_EXE` |
 | `signoff extract signoff/danaif_core.toml danaif_core` | runs LVS and writes `build/extracted/danaif_core.spice` in seconds |
 | `signoff run signoff/danaif_core.toml` | DRC (KLayout and Magic), LVS, C extraction, the rows and the fault |
 
-The LVS schematic is the netlist without its estimated wire loads (`CW*`), because ideal
-capacitors fail LVS. Once those lines leave `spice/danaif_core.spice`, the configuration can name
-`spice/{cell}.spice` directly.
+The LVS schematic is `spice/danaif_core.spice` itself, which holds no estimated wire loads
+since the core was drawn.
 
 The rows come from `bench/core_cap.py`. It holds the tank nodes at 1.05 V, biases the core with
 kit diodes on one unit current, and measures the capacitance from each node to ground at
@@ -79,13 +78,26 @@ kit diodes on one unit current, and measures the capacitance from each node to g
 
 | Row | Limit | Schematic, no wire loads | Extracted |
 |---|---|---|---|
-| `cap_x` | 0.8 to 1.25 pF | 0.867 to 1.008 pF | 1.007 to 1.144 pF |
-| `cap_y` | 0.95 to 1.45 pF | 1.046 to 1.257 pF | 1.152 to 1.361 pF |
+| `cap_x` | 0.8 to 1.25 pF | 0.771 to 0.885 pF | 0.910 to 1.020 pF |
+| `cap_y` | 0.95 to 1.45 pF | 0.969 to 1.159 pF | 1.073 to 1.260 pF |
 
-The range runs from ff_cold to ss_hot. The drawn core adds about 0.14 pF at each x node and
-0.10 pF at each y node, against estimates of 20 fF and 15 fF. Of the 139 fF of extracted wiring
-on `xp`, about 60 fF lies in the load rows, mostly finger metal beside the gates and sources, and
-20 fF is the MIM's own fringe. The models leave both out.
+The range runs from ff_cold to ss_hot. The schematic carried estimated wire loads of 20 fF at
+each x node and 15 fF at each y node before the core was drawn. The drawn core adds about
+0.14 pF at each x node and 0.10 pF at each y node instead. Of the extracted wiring on `xp`,
+about 60 fF lies in the load rows, mostly finger metal beside the gates and sources, and 20 fF
+is the MIM's own fringe. The models leave both out. The estimates are gone from
+`spice/danaif_core.spice`, and the tank MIMs were cut to 12.25 um (x) and 18.8 um (y) squares to
+hold the loaded node near 1.02 pF. The figures come from `python3 -m bench.core_cap --compare`
+after `make extract`:
+
+| Corner | x schematic (pF) | x extracted (pF) | y schematic (pF) | y extracted (pF) |
+|---|---|---|---|---|
+| tt | 0.825 | 0.961 | 1.060 | 1.163 |
+| ss_hot | 0.885 | 1.020 | 1.159 | 1.260 |
+| ff_cold | 0.771 | 0.910 | 0.969 | 1.073 |
+
+The bench holds the other node pair, and x carries the input pair and the buffers only in the
+whole filter, so these are the core's own capacitances.
 
 The planted fault `tests/faults/quad_wired_straight.patch` gives each half of the quad its own
 drain as gate, and LVS must catch it.
