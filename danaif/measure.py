@@ -316,8 +316,9 @@ def middlebrook(tv, ti):
     return (tv * ti - 1) / denominator
 
 
-def phase_margin(freq, loop_gain):
-    """Phase margin in degrees at the first frequency where |T| falls through 1."""
+def _first_crossover(freq, loop_gain):
+    """Checked sweep, the index k of the first point with |T| under 1, and where between points
+    k - 1 and k |T| falls through 1, as a fraction in (log f, log |T|)."""
     freq, loop_gain = _sweep(freq, loop_gain, minimum=2)
     magnitude = np.abs(loop_gain)
     if magnitude[0] < 1:
@@ -328,10 +329,14 @@ def phase_margin(freq, loop_gain):
     k = int(below[0])
     if magnitude[k] == 0:
         raise MeasurementError(f"|T| is zero at {freq[k]:.6g} Hz")
-
-    # Crossover in (log f, log |T|), the phase then taken at the same point in log f
     y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
-    fraction = -y0 / (y1 - y0)
+    return freq, loop_gain, k, -y0 / (y1 - y0)
+
+
+def phase_margin(freq, loop_gain):
+    """Phase margin in degrees at the first frequency where |T| falls through 1."""
+    # the phase is taken at the crossover point in log f
+    freq, loop_gain, k, fraction = _first_crossover(freq, loop_gain)
 
     # Phase unwrapped from its first value, taken in (-180, 180]
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
@@ -350,19 +355,9 @@ def phase_margin(freq, loop_gain):
 
 def crossover(freq, loop_gain):
     """Frequency in Hz where |T| first falls through 1, interpolated in (log f, log |T|)."""
-    freq, loop_gain = _sweep(freq, loop_gain, minimum=2)
-    magnitude = np.abs(loop_gain)
-    if magnitude[0] < 1:
-        raise MeasurementError(f"|T| = {magnitude[0]:.4g} < 1 at the first point, no crossover in the sweep")
-    below = np.flatnonzero(magnitude < 1)
-    if below.size == 0:
-        raise MeasurementError(f"|T| stays at or above 1 up to {freq[-1]:.6g} Hz, no crossover in the sweep")
-    k = int(below[0])
-    if magnitude[k] == 0:
-        raise MeasurementError(f"|T| is zero at {freq[k]:.6g} Hz")
-    y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
+    freq, _, k, fraction = _first_crossover(freq, loop_gain)
     x0, x1 = math.log10(freq[k - 1]), math.log10(freq[k])
-    return float(10 ** (x0 + (x1 - x0) * (-y0) / (y1 - y0)))
+    return float(10 ** (x0 + (x1 - x0) * fraction))
 
 
 def compression_point(p_dbm, gain_db, drop=1.0):
