@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/danaif.toml
 CORE_CONFIG := signoff/danaif_core.toml
 
-.PHONY: all check test signoff gmid sizing trimsweep qbudget cmbudget startplot response crossings layout extract layout-plot clean
+.PHONY: all check test signoff gmid sizing trimsweep qbudget cmbudget cmmismatch startplot response crossings layout extract layout-plot clean
 
 all: check
 
@@ -37,6 +37,9 @@ qbudget:
 # device probes need instance names, so the budget runs on the core's schematic
 cmbudget:
 	$(PYTHON) -m danaif.cmbudget
+
+cmmismatch: extract
+	$(PYTHON) -m danaif.cmmismatch
 
 startplot: extract
 	$(PYTHON) -m danaif.startplot --extracted --corner ss_cold --code 31 --plot doc/startup_ss_cold.png

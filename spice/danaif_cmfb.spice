@@ -12,24 +12,24 @@ XRS2 n sense vss sky130_fd_pr__res_high_po W=0.35 L=260
 * input pair
 * A tail on each side and 70 kohm between the sources set gm near 28 uS with no DC drop,
 * so that 20 uA a side slews the 3 pF output at 6.5 V/us while the loop stays near 2 MHz.
-XMI1 fold vref source1 vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMI2 amp sense source2 vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMI1 fold vref source1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XMI2 amp sense source2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=4.64 as=4.64 pd=16.58 ps=16.58
 XRD source1 source2 vss sky130_fd_pr__res_high_po W=0.35 L=70
-XMT1 source1 nfix vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XMT2 source2 nfix vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=8.58 ps=8.58
+XMT1 source1 nfix vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=4 ad=5.8 as=5.8 pd=18.87 ps=18.87
+XMT2 source2 nfix vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=4 ad=5.8 as=5.8 pd=18.87 ps=18.87
 
 * folding sources, 30 uA a side
 * The PMOS threshold near 1 V leaves no room for a PMOS mirror above the 1.1 V inputs, so
 * the pair folds into an NMOS mirror.
 XMBN pload nfix vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB pload pload vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XMS1 fold pload vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=4 nf=6 ad=13.92 as=13.92 pd=66.32 ps=66.32
-XMS2 amp pload vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=4 nf=6 ad=13.92 as=13.92 pd=66.32 ps=66.32
+XMB pload pload vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=8 nf=4 ad=9.28 as=9.28 pd=49.74 ps=49.74
+XMS1 fold pload vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=8 nf=12 ad=27.84 as=27.84 pd=116.06 ps=116.06
+XMS2 amp pload vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=8 nf=12 ad=27.84 as=27.84 pd=116.06 ps=116.06
 
 * fold mirror
 * long diode, holds fold near 1 V so that the input pair stays saturated
-XMD fold fold vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO amp fold vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD fold fold vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO amp fold vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * compensation
 * The amplifier output is the dominant pole. The node's own pole sits above the loop

@@ -174,3 +174,14 @@ W=10 L=0.5 keeps the W/L, and so the Vdsat and the margin, of W=20 L=1 at half t
 output conductance is about twice as high, which raised the narrow bandwidth by about 10 MHz at
 every corner. The negative resistor was raised from W=10.14 to W=11.4 (8.2 tail units) to centre
 it again.
+
+## Common-mode offset under mismatch
+
+The start-up row is judged on the nominal netlist. Four seeded mismatch samples at tt, ss_cold
+and ff_hot (`make cmmismatch`, drawn core extracted) left x up to 36.9 mV from `vcm_ref`
+(ss_cold, seed 1) against the 30 mV of the row. The amplifier's pair is degenerated to about
+28 uS, so every current mismatch at its output becomes offset: 0.36 uA of tail mismatch between
+the two W=8 L=1 tails alone gives about 13 mV. Longer, larger devices (tails W=20 L=4, pair
+W=16 L=2, folding sources W=96 L=8, fold mirror W=4 L=8) at the same currents brought the worst
+sample to 16.3 mV (`doc/cm_mismatch.md`). The first try at W=32 L=4 tails carried 31 uA instead
+of 20, more than the folding sources, and the amplifier collapsed at ss_cold, code 31.
