@@ -297,7 +297,7 @@ XMRFT rcas nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2
 * A load unit feeds the sinks of x in their own mix, each sink at the tank's gate and
 * tail voltages: 8 units at the pair density (gyrator pair B and gm_in), 2 at the loss
 * element's, 1 of the negative resistor switched by narrow, and a quarter of the
-* conductance devices. The tank's fixed loads copy this leg at 0.89 of the sinks, so the
+* conductance devices. The tank's fixed loads copy this leg at about 0.9 of the sinks, so the
 * steered loads always add current.
 XMRX rx_drain pbias_x vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=0.5 nf=12
 + ad=17.4 as=20.3 pd=123.5 ps=144.1

@@ -1,6 +1,7 @@
 * danaif_core: active inductor and negative resistor, drawn as one cell
-* Junctions: ad = as = 0.29 W, pd = ps = 2 (W/nf + 0.29) ceil((nf + 1)/2). A unit is one
-* nbias copy (nfet W=4 L=1), 11.5 uA at tt when trimmed.
+* Junctions: ad = as = 0.29 W, pd = ps = 2 (W/nf + 0.29) ceil((nf + 1)/2), except the loads,
+* whose drains take the inner strips of their fingers. A unit is one nbias copy (nfet W=4 L=1),
+* 11.5 uA at tt when trimmed.
 
 .subckt danaif_core xp xn yp yn nbias pbias_x pbias_y ctlx ctly narrow vdd vss
 
@@ -41,12 +42,13 @@ XMGY3 yn yn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58
 XMGY4 yn yp vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * x loads
-* A load unit is pfet W=20 L=1, twice the first width, for 0.2 V of margin at ss_hot.
-* 41 fixed units on the x replica, 0.89 of what the sinks take in either mode
+* A load unit is pfet W=10 L=0.5: the W/L, and so the margin at ss_hot, of twice the first
+* unit at half its width, because the loads' drain capacitance follows the supply in
+* proportion to their width (pushing, doc/failures.md).
+* 42 fixed units on the x replica, about 0.9 of what the sinks take in either mode
 XMPX1 xp pbias_x vdd vdd sky130_fd_pr__pfet_01v8 W=420 L=0.5 nf=42 ad=60.9 as=63.8 pd=432.2 ps=452.8
 XMPX2 xn pbias_x vdd vdd sky130_fd_pr__pfet_01v8 W=420 L=0.5 nf=42 ad=60.9 as=63.8 pd=432.2 ps=452.8
-* steered by the x loop, 12 units against the 10 % share that balance needs. A
-* steered unit is pfet W=10 L=0.5, a quarter of the gate area, to keep the ctl pole high.
+* steered by the x loop, 12 units against the 10 % share that balance needs
 XMSX1 xp ctlx vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 XMSX2 xn ctlx vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 
@@ -70,7 +72,7 @@ XCY2 yn vss sky130_fd_pr__cap_mim_m3_1 W=18.8 L=18.8
 * negative resistor
 * cross-coupled pair
 * same density as the gyrator pairs, so that its gm tracks w0 C after trim
-* W=11.4 sets G_nr against G_w for a narrow bandwidth near 29 MHz at tt
+* W=11.4 sets G_nr against G_w, which centres the narrow bandwidth in its window
 XMN1 xp xn tn vss sky130_fd_pr__nfet_01v8 W=11.4 L=0.5 nf=2 ad=3.306 as=3.306 pd=23.96 ps=23.96
 XMN2 xn xp tn vss sky130_fd_pr__nfet_01v8 W=11.4 L=0.5 nf=2 ad=3.306 as=3.306 pd=23.96 ps=23.96
 * tail
