@@ -1,6 +1,7 @@
 * danaif_cmfb: common-mode loop of one node pair
 * Junctions: ad = as = 0.29 W, pd = ps = 2 (W/nf + 0.29) ceil((nf + 1)/2). An nfix copy is
-* nfet W=4 L=1, 10 uA. A load unit is pfet W=20 L=1.
+* nfet W=4 L=1, 10 uA. A load unit is pfet W=10 L=0.5. Tails, pair, sources and mirror are
+* long for matching, because the degenerated pair turns every current mismatch into offset.
 
 .subckt danaif_cmfb p n vref ctl nfix nbias vdd vss
 
