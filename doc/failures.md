@@ -129,11 +129,15 @@ Giving the loops more range (fixed ctl share of 6 or 5 units instead of 9) made 
 fail as well. ss_cold trims at code 13, so the filter in use is not affected, but the case is
 open with the start-up row.
 
-Because of this case the trim search no longer runs both end codes first. An end code that is
-far from the trimmed one can latch like this, and the search then failed on a response with no
-peak in the sweep (ss_cold, mismatch sample 16). The cost is that a lone wrong code in the trim
-law is only caught when the bisection runs a code next to it. The three tests of that are kept
-as expected failures (tests/test_trim.py).
+Because of this case the trim search stopped running both end codes first. An end code that is
+far from the trimmed one could latch like this, and the search then failed on a response with no
+peak in the sweep (ss_cold, mismatch sample 16). The cost was that a lone wrong code in the trim
+law was only caught when the bisection ran a code next to it, and three tests of that were kept
+as expected failures.
+
+The rebuilt common mode closed this case. The x-y ring gain is at most 0.14 and both end codes
+settle at every corner (`make cmbudget`, bench startup), so the search runs the end codes first
+again and the three tests pass.
 
 ## Common mode rebuilt: what failed on the way
 
@@ -170,3 +174,14 @@ W=10 L=0.5 keeps the W/L, and so the Vdsat and the margin, of W=20 L=1 at half t
 output conductance is about twice as high, which raised the narrow bandwidth by about 10 MHz at
 every corner. The negative resistor was raised from W=10.14 to W=11.4 (8.2 tail units) to centre
 it again.
+
+## Common-mode offset under mismatch
+
+The start-up row is judged on the nominal netlist. Four seeded mismatch samples at tt, ss_cold
+and ff_hot (`make cmmismatch`, drawn core extracted) left x up to 36.9 mV from `vcm_ref`
+(ss_cold, seed 1) against the 30 mV of the row. The amplifier's pair is degenerated to about
+28 uS, so every current mismatch at its output becomes offset: 0.36 uA of tail mismatch between
+the two W=8 L=1 tails alone gives about 13 mV. Longer, larger devices (tails W=20 L=4, pair
+W=16 L=2, folding sources W=96 L=8, fold mirror W=4 L=8) at the same currents brought the worst
+sample to 16.3 mV (`doc/cm_mismatch.md`). The first try at W=32 L=4 tails carried 31 uA instead
+of 20, more than the folding sources, and the amplifier collapsed at ss_cold, code 31.
