@@ -55,13 +55,11 @@ project shows the case today.
      - The trim span and the tt code window did not fit the corner spread, and extraction
        lowers every corner by about 3%.
      - Blocks centre
-     - Multiplying trim with four geometric ranges and binary steps, finger counts fitted to
-       the measured law of f0 against current. The span is 2.42 to 2.56 at the five corners.
-       The largest step is 4.04%, over the plan's 3.5%, which would need the span cut to about
-       2.2 (doc/early_risks.md). The trimmed centre stays within 1.4% of 401.5 MHz at every
-       corner.
-     - Row centre at five corners; ``make trimsweep`` over all 32 codes (schematic only, the
-       core is not drawn yet)
+     - Multiplying trim with four geometric ranges and near-geometric fine steps, finger counts
+       fitted to the measured law of f0 against current on the extracted core. The span is
+       2.42 to 2.51 at the five corners and the largest step 3.43% (DR16). The trimmed centre
+       stays within 1.5% of 401.5 MHz at every corner.
+     - Row centre at five corners; ``make trimsweep`` over all 32 codes, extracted core
    * - DR6
      - Mirror outputs in the trim path whose drains follow vdd push f0 by 2.4 to 4.8 MHz per
        100 mV.
@@ -153,9 +151,12 @@ project shows the case today.
    * - DR16
      - The trim steps were estimated, never simulated. A 3.6% step leaves 1.8% of residual.
      - Risks centre
-     - All 32 codes are simulated at five corners (``make trimsweep``). The ratios were refitted
-       to the measured law. The largest step is still over 3.5% (see DR5).
-     - ``make trimsweep``, ``doc/trimsweep.md``; row centre
+     - All 32 codes are simulated at five corners on the extracted core (``make trimsweep``).
+       Each fine bit adds a leg to the base and also switches as many fingers out of the p5
+       diode, so the steps no longer shrink across a range. The largest step is 3.43% (ff_hot,
+       6 to 7), the range boundaries are 2.7% to 3.4%, and the least span is 2.42 (ss_hot)
+       (doc/early_risks.md, tries in doc/failures.md).
+     - ``make trimsweep``, ``doc/trimsweep.md``; trim law in ``bench/bias_law.py``; row centre
    * - DR17
      - With the loops open the y node's common-mode pole sat at 0.5 to 4.5 MHz, inside the loop
        window.

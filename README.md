@@ -132,9 +132,12 @@ rest at ss_cold, code 31.
 
 ### Trim
 
-The trim is multiplying: `trim3` and `trim4` switch two cascaded mirror ratios, which make four
-geometric ranges, and `trim2` to `trim0` add binary steps of the range current. `make trimsweep`
-simulates all 32 codes at the five corners (`doc/trimsweep.md`).
+The trim is multiplying: `trim3` and `trim4` switch two cascaded mirror ratios (1.4375 and
+2.067), which make four geometric ranges. Each of `trim2` to `trim0` adds a leg of 1, 2 or 4
+fingers to a base of 53 and switches as many fingers out of the 40-finger diode that the base
+copies, so the fine steps are close to geometric and grow slightly towards the top of a range.
+`make trimsweep` simulates all 32 codes at the five corners on the extracted core
+(`doc/trimsweep.md`): the span is 2.42 or more and the largest step 3.43%.
 
 ## Benches
 
@@ -166,7 +169,7 @@ row startup) and the negative resistor's quad wired as two diodes (caught by LVS
 | `make layout-plot` | `doc/layout_core.png`, with the klayout module of `$PYTHON_EXE` |
 | `make cmbudget` | Common-mode budget at the five corners, codes 0, trimmed and 31, both modes (`doc/cmbudget.md`) |
 | `make crossings` | The ac, step, cmfb and start-up benches and the bias block's bench at the four crossings of the specification's ranges, extracted core (`doc/crossings.md`) |
-| `make trimsweep` | Centre at all 32 trim codes and every corner, with the step between codes (`doc/trimsweep.md`) |
+| `make trimsweep` | Centre at all 32 trim codes and every corner on the extracted core, with the step between codes (`doc/trimsweep.md`). Without `--extracted` the module runs the schematic core |
 | `make startplot` | Start-up from rest at ss_cold, code 31, extracted core (`doc/startup_ss_cold.png`) |
 | `make qbudget` | Conductance budget of the tank at the trimmed code (tt, ss_hot, ff_cold) |
 | `make gmid`, `make sizing` | gm/ID tables of the kit's devices at the five corners, and the first sizing from them |

@@ -38,54 +38,67 @@ came out at 1.8% to 4.2%, not 2.4% to 3.6%. The largest was always the first ste
 range (0 to 1), and the steps at the range boundaries were among the smallest.
 
 The reason is that the centre does not follow one power of the current. Its exponent
-d ln f0 / d ln I_u falls from about 0.75 at code 0 to 0.53 at code 31, and to 0.44 at ss_hot,
-where the top codes compress. The same current step is therefore worth half again as much in
-frequency at code 0 as at code 31. The fine legs add the same fraction of the range current in
-every range, so this cannot be trimmed away inside a range, only balanced against the boundaries.
+d ln f0 / d ln I_u falls from about 0.78 at code 0 to 0.5 at code 31 (extracted core), and
+ss_hot compresses most at the top. The same current step is therefore worth half again as much
+in frequency at code 0 as at code 31. On top of that, legs that only add to the range current
+make current steps that shrink inside a range: with legs of 1/19, from 5.3% at the first code of
+a range to 4.0% at the last. The f0 steps of a range thus fell by a quarter or more from its
+first code to its last.
 
-We fitted the finger counts to the measured law, one cubic of ln f0 against ln I_u per
-corner, with the current law of the bias block itself (`bench/bias_law.py`) under it. The
-fitted fine weights are 1 : 2.06 : 4.24 against a base of 20 LSBs, which is nearly binary.
-Integer fingers get closer than binary legs only from a base of about 99 fingers (5, 10 and 21
-legs), and that saves under 0.1% of step. The p5 node then carries five times the gate area,
-and the bias block alone settles 1 us later after the supply ramp (to 1% at 2.8 us instead of
-1.8 us, ss_cold, code 0). The legs stay binary on a base of 19, and the ranges and the
-level were searched over integer counts.
+A first refit kept those legs and searched the ranges and the level over integer counts. It
+brought the worst step from 4.20% to 4.04% at a least span of 2.42, and the fitted law showed
+that no such design gets under 3.5% above a span of about 2.2. Scaling the fine step per range
+helps only across ranges, and its best design on the law still has a largest step of 3.64% at a
+span of 2.40 (`doc/failures.md`).
 
-The span and the largest step trade against each other. These are the best integer designs
-found from the law, for a least span over the five corners:
+## Fine diode legs
 
-| Least span | Largest step |
-|---|---|
-| 2.0 | 3.0% |
-| 2.2 | 3.5% |
-| 2.3 | 3.8% |
-| 2.41 | 4.0% |
+The chain now makes the fine steps nearly geometric. Each fine bit still adds its leg (XMF0 to
+XMF2, 1, 2 and 4 fingers) to a base of 53 fingers (XMFB), and the same bit switches as many
+fingers (XMD0 to XMD2) out of the 40-finger p5 diode that the base copies. With
+k = 4 trim2 + 2 trim1 + trim0 the unit current is
 
-We held the span at 2.4, since the plan sets it for the corner spread and extraction, and took
-the smallest step at that span. A largest step of 3.5% needs the least span cut to about 2.2.
-The chosen counts are in the header of `spice/danaif_bias.spice` (I0 = 5.22 uA, ranges of
-1.4375 and 2.083, legs of 1/19). The sweep of the committed netlists gives:
+    I_u = I0 * r3^trim3 * r4^trim4 * (1 + k/53) / (1 - k/40)
 
-| Corner | Span | Largest step | Trimmed code | Span before | Largest step before |
-|---|---|---|---|---|---|
-| tt | 2.49 | 3.93% (0 to 1) | 17 | 2.48 | 4.10% (0 to 1) |
-| ss_cold | 2.47 | 3.91% (15 to 16) | 15 | 2.46 | 4.02% (0 to 1) |
-| ss_hot | 2.42 | 3.90% (0 to 1) | 24 | 2.40 | 4.05% (0 to 1) |
-| ff_cold | 2.56 | 4.02% (0 to 1) | 9 | 2.55 | 4.20% (0 to 1) |
-| ff_hot | 2.54 | 4.04% (15 to 16) | 17 | 2.52 | 4.14% (0 to 1) |
+with I0 = 5.52 uA, r3 = 1.4375 and r4 = 2.067. The first factor alone compresses and the second
+alone expands. Their product rises by 4.5% from code 16 to 17 and by 4.8% from code 22 to 23, a
+little faster towards the top of the range, which offsets the fall of the exponent inside it. A
+diode leg is in the diode while its bit is low, so it needs only a PMOS drain switch gated by the
+bit and no inverter.
 
-The worst step is now 4.04% instead of 4.20%, and the three range boundaries (7 to 8, 15 to 16,
-23 to 24) lie between 2.8% and 4.04%. The trim picks the code closest to 401.5 MHz, so a centre
-that falls in the middle of a 4% step is left 2% off, at the edge of the centre row. The step
-still has to come down before sign-off. More fine bits
-or a flatter f0 law in the core would do it. The trimmed codes leave ss_hot three codes and
-ff_cold six codes inside the 3 to 27 window that extraction needs.
+The weights came from a fit of ln f0 against ln I_u (a quartic per corner, to 56 extracted
+points per corner, with the level moved at the n4 diode to reach beyond the codes). On that law
+the best continuous weights are 1/52 and 1/41 of the base and the diode, and an integer search
+over the base, the diode, stage 4 and the n4 diode picked the counts in the header of
+`spice/danaif_bias.spice`. `make trimsweep` gives on the extracted core:
 
-In the sweep, ss_cold lands on the latched common mode of `doc/failures.md` at code 27 (x at
-0.94 V, y at 1.40 V), which shows as a fall of 4.6% and a rise of 10.2%. With the tank nodes
-preset to `vcm_ref`, the same code gives 569.8 MHz, on the law, and steps of 2.60% and 2.49%.
-The ss_cold row above is taken with that point.
+| Corner | Span | Largest step | 7 to 8 | 15 to 16 | 23 to 24 | Trimmed code |
+|---|---|---|---|---|---|---|
+| tt | 2.455 | 3.34% (6 to 7) | 3.32% | 3.04% | 2.79% | 17 |
+| ss_cold | 2.449 | 3.39% (7 to 8) | 3.39% | 3.17% | 2.85% | 14 |
+| ss_hot | 2.420 | 3.35% (7 to 8) | 3.35% | 3.07% | 2.71% | 24 |
+| ff_cold | 2.512 | 3.42% (6 to 7) | 3.34% | 3.06% | 2.75% | 10 |
+| ff_hot | 2.488 | 3.43% (6 to 7) | 3.34% | 3.06% | 2.74% | 18 |
+
+Every step lies between 2.3% and 3.43%, so a trimmed centre is at most 1.7% from 401.5 MHz
+(1.4% at the five corners). ss_hot trims seven codes from the top and ff_cold ten from the
+bottom. The schematic core runs about 12% higher than the extracted one, because its MIMs are
+sized for the extracted wiring, so the schematic sweep (`python3 -m danaif.trimsweep`) trims
+four codes lower (tt at 13), with the same largest step and a least span of 2.40.
+
+Two details of the circuit matter at the level of 0.1%. At ff_hot a short (L=0.15) pull-up
+that holds an off leg's gate at vdd leaks about 5 nA into p5 once its bit is high, and an off
+diode leg leaks about 3 nA through its switch. Together they took about 0.17% off every fine
+bit, which would have raised the step from 7 to 8 at ff_hot to 3.73%. The pull-ups are now L=1
+and the diode switches L=0.5, which leaves leakage in the fA range. An always-on switch in
+series with the fixed diode fingers, added to match the leg switches, dropped 44 mV at ss_cold
+and raised the base by 0.34% against the law, so it was left out. The leg switches drop 7 to
+12 mV at ss_cold, which costs their legs 0.2% to 0.7% of current and I_u under 0.1%.
+
+The base and the diode put about 110 fingers of gate on p5 instead of 49. The bias block alone
+settles to 1% at 2.1 us after the supply ramp instead of 1.7 us (ss_cold, code 0). The start-up
+bench still meets its 30 mV at every corner (6.2 to 15.6 mV, worst at ff_hot, where it was
+13.0 mV).
 
 ## Conductance budget
 

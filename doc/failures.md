@@ -185,3 +185,38 @@ the two W=8 L=1 tails alone gives about 13 mV. Longer, larger devices (tails W=2
 W=16 L=2, folding sources W=96 L=8, fold mirror W=4 L=8) at the same currents brought the worst
 sample to 16.3 mV (`doc/cm_mismatch.md`). The first try at W=32 L=4 tails carried 31 uA instead
 of 20, more than the folding sources, and the amplifier collapsed at ss_cold, code 31.
+
+## Trim steps over 3.5%
+
+The first refit of the trim chain left the largest step near 4%, against the 3.5% we want, at a
+span of 2.4 or more (doc/early_risks.md). Every try below is judged on the extracted core. The
+rows marked "law" were not built: their f0 comes from a fit of ln f0 against ln I_u (a quartic
+per corner, 56 points per corner from `python3 -m danaif.trimsweep --extracted` on the first
+chain and on two copies of it with XMN4 at 28 and 19 fingers). The rows marked "bias bench"
+take the currents from `bench/bias_law.py` through the same fit. The other rows are whole
+sweeps with `python3 -m danaif.trimsweep --extracted`.
+
+| Try | Source | Largest step (%), tt / ss_cold / ss_hot / ff_cold / ff_hot | Span, same order |
+|---|---|---|---|
+| First refit: legs of 1/19, r3 = 1.4375, r4 = 2.083 | sweep | 3.93 / 3.88 / 3.91 / 4.02 / 4.05 | 2.493 / 2.488 / 2.462 / 2.551 / 2.529 |
+| Fine step scaled per range, s0 m3^trim3 m4^trim4 with binary legs (best m3 = 1.075, m4 = 1.15) | law | 3.57 / 3.55 / 3.55 / 3.64 / 3.64 | 2.436 / 2.434 / 2.400 / 2.493 / 2.470 |
+| trim2 as a third multiplying range, two binary bits | law | 3.49 / 3.47 / 3.48 / 3.55 / 3.56 | 2.453 / 2.450 / 2.420 / 2.509 / 2.488 |
+| Every bit a multiplying range (five stages) | law | 3.38 / 3.35 / 3.36 / 3.44 / 3.44 | 2.454 / 2.452 / 2.421 / 2.511 / 2.489 |
+| Diode legs in p5 (base 51, diode 41), pull-ups and switches L=0.15 | bias bench | 3.36 / 3.41 / 3.39 / 3.39 / 3.73 | 2.448 / 2.444 / 2.412 / 2.506 / 2.478 |
+| The same with long pull-ups and switches, and an always-on switch on the fixed diode fingers | sweep | 3.35 / 3.39 / 3.37 / 3.40 / 3.42 | 2.449 / 2.445 / 2.414 / 2.507 / 2.482 |
+| Diode legs in p5 (base 53, diode 40), no switch on the fixed fingers (kept) | sweep | 3.34 / 3.39 / 3.35 / 3.42 / 3.43 | 2.455 / 2.449 / 2.420 / 2.512 / 2.488 |
+
+Scaling the fine step per range was the first idea. It would have needed an extra leg beside
+each fine leg, on only when its bit and trim4 are high, with two series NMOS and two parallel
+PMOS switches in its gate path. Even with ideal ratios it stays near 3.6%, because it leaves the
+steps shrinking inside each range. With free weights (1 : 2.06 : 4.24) it reaches 3.54%, and
+four free per-range steps give 3.67% at a span of 2.42. A third multiplying range for trim2
+halves that shrinkage but still misses. Five multiplying stages just meet the goal on the law,
+at the cost of three more mirror stages and their diodes.
+
+The diode legs reach the same point with six devices. At first the short pull-ups and diode
+switches leaked a few nA into p5 at ff_hot, which shrank every fine bit and put the step from 7
+to 8 at 3.73%. The always-on switch in series with the fixed diode fingers dropped 44 mV at
+ss_cold, so the base ran 0.34% above the law and the bias bench's law error at ss_cold reached
+2.33% (limit 2%). Both are fixed in the kept version, which has the largest step at 3.43%
+(ff_hot, 6 to 7) and the least span at 2.420 (ss_hot).
