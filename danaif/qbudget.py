@@ -25,17 +25,22 @@ TERMS = [
     ("input pair gds", "x", "xgm.xmi1", NFET, "gds", 1, False),
     ("fixed load gds", "x", "xcore.xmpx1", PFET, "gds", 1, False),
     ("steered load gds", "x", "xcore.xmsx1", PFET, "gds", 1, False),
-    ("NR load share gds", "x", "xcore.xmpr1", PFET, "gds", 1, True),
     ("NR pair gds", "x", "xcore.xmn1", NFET, "gds", 1, True),
     ("loss element gm", "x", "xcore.xml1", NFET, "gm", 1, False),
     ("loss element gds", "x", "xcore.xml1", NFET, "gds", 1, False),
     ("negative resistor -gm", "x", "xcore.xmn1", NFET, "gm", -1, True),
+    ("conductance diode gm", "x", "xcore.xmgx1", NFET, "gm", 1, False),
+    ("conductance cross-coupled -gm", "x", "xcore.xmgx2", NFET, "gm", -1, False),
+    ("conductance devices gds", "x", "xcore.xmgx1", NFET, "gds", 2, False),
     ("pair A drain gds", "y", "xcore.xma1", NFET, "gds", 1, False),
     ("fixed load gds", "y", "xcore.xmpy1", PFET, "gds", 1, False),
     ("steered load gds", "y", "xcore.xmsy1", PFET, "gds", 1, False),
+    ("conductance diode gm", "y", "xcore.xmgy1", NFET, "gm", 1, False),
+    ("conductance cross-coupled -gm", "y", "xcore.xmgy2", NFET, "gm", -1, False),
+    ("conductance devices gds", "y", "xcore.xmgy1", NFET, "gds", 2, False),
 ]
 UNTRACKED = {"pair B drain gds", "input pair gds", "fixed load gds", "steered load gds",
-             "NR load share gds", "NR pair gds", "pair A drain gds"}
+             "NR pair gds", "pair A drain gds", "conductance devices gds"}
 
 
 def flat_filter():
