@@ -131,7 +131,7 @@ project shows the case today.
        its output, no zero. A 2 kohm degenerated level shifter drives a two-unit ``ctl`` diode,
        so the loop gain does not follow the operating point.
      - Row cm_stability, the cmfb bench printing every loop's unity gain; ``make cmbudget``
-       (unity gain 0.96 to 2.9 MHz, slew 6.2 V/us or more)
+       (unity gain 0.93 to 2.71 MHz, slew 6.0 V/us or more)
    * - DR14
      - The loads arrived before the sinks, so the tank sat at vdd until 1.45 us at tt, code 0.
      - Blocks startup
@@ -170,7 +170,7 @@ project shows the case today.
      - Blocks startup
      - The same common-mode conductance raises G_x and G_y, so the tails stay at L=1 and the
        nbias feed keeps its size.
-     - ``make cmbudget`` (ring gain 0.14 or less, measured by holding pair A's gates)
+     - ``make cmbudget`` (ring gain 0.13 or less, measured by holding pair A's gates)
    * - DR19
      - Rules 2 and 5 did not both fit at ss_hot, code 31: lowering x for load margin drops the
        tails into triode.

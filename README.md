@@ -24,31 +24,33 @@ inp,inn --->| gm_in  |-------->| danaif_core (drawn, extracted) |-------->| buf 
 
 ## Results
 
-Figures from `signoff run signoff/danaif.toml` at the five corners of the specification, with
-the drawn core extracted (C only) and the other blocks as schematics with their estimated wire
-loads. "Met" means met at every corner of the row.
+Figures from one `signoff run signoff/danaif.toml` (the run of `make check`) at the five corners
+of the specification. "Extracted core" means that the drawn core was simulated from its C-only
+extraction, with the other blocks as schematics and their estimated wire loads; rows that the
+specification judges on the schematic (pushing, psrr) are judged here on that stricter view.
+"Met" means met at every corner of the row.
 
-| Row | Figure | Limit | Worst (corner) | Range | Status |
-|---|---|---|---|---|---|
-| function_tt | tone.select_db | at least 14 dB | 19.59 dB (tt) |  | met |
-| function | tone.select_db | at least 14 dB | 17.45 dB (ff_cold) | 17.45 to 19.91 dB | met |
-| centre | ac.f0_mhz | 393.47 to 409.53 MHz | 398.5 MHz (ff_cold) | 398.5 to 403.6 MHz | met |
-| bw_narrow | ac.bw_narrow_mhz | 20 to 40 MHz | 23.39 MHz (ff_hot) | 23.39 to 29.35 MHz | met |
-| bw_wide | ac.bw_wide_mhz | at least 100 MHz | 127 MHz (ff_hot) | 127 to 134.5 MHz | met |
-| gain_narrow | ac.gain_narrow_db | at least 3 dB | 19.82 dB (ss_hot) | 19.82 to 21.83 dB | met |
-| gain_wide | ac.gain_wide_db | at least 3 dB | 6.678 dB (ff_cold) | 6.678 to 7.373 dB | met |
-| pushing | ac.push_mhz | at most 4 MHz | 2.782 MHz (ss_hot) | 1.483 to 2.782 MHz | met |
-| psrr | mismatch.rejection_db, 16 samples a corner | at least 20 dB | 37.78 dB (ff_hot, sample 3) | 37.78 to 54.34 dB | met |
-| bw_narrow_mismatch | mismatch.bw_narrow_mhz, 16 samples a corner | 20 to 40 MHz | 22.15 MHz (ff_hot, sample 14) | 22.15 to 32.59 MHz | met |
-| step_trim | step.decay_trim | at most 0.5 | 0.02507 (ff_hot) | 0.01041 to 0.02507 | met |
-| step_code0 | step.decay_code0 | at most 0.5 | 0.02757 (ss_hot) | 0.01215 to 0.02757 | met |
-| step_code31 | step.decay_code31 | at most 0.5 | 0.07436 (ff_cold) | 0.00364 to 0.07436 | met |
-| power | power.narrow_mw | at most 10 mW | 5.959 mW (tt) |  | met |
-| cm_stability | cmfb.pm_deg | at least 45 degrees | 71.73 deg (ff_hot) | 71.73 to 79.95 deg | met |
-| startup | startup.error_mv | at most 30 mV | 13.01 mV (ff_hot) | 6.225 to 13.01 mV | met |
-| model_f0 | model.f0_error_pct | at most 1.5% | not measured | | open, model not built |
-| noise (stretch) | noise.input_nv | at most 8 nV/rtHz | 13.66 nV/rtHz (tt) | | missed |
-| p1db (stretch) | p1db.input_dbm | at least -30 dBm | -48.82 dBm (tt) | | missed |
+| Row | Figure | Limit | Worst (corner) | Range | View | Status |
+|---|---|---|---|---|---|---|
+| function_tt | tone.select_db | at least 14 dB | 18.23 dB (tt) |  | extracted core | met |
+| function | tone.select_db | at least 14 dB | 16.59 dB (ss_cold) | 16.59 to 19.75 dB | extracted core | met |
+| centre | ac.f0_mhz | 393.47 to 409.53 MHz | 406.9 MHz (ff_hot) | 396.4 to 406.9 MHz | extracted core | met |
+| bw_narrow | ac.bw_narrow_mhz | 20 to 40 MHz | 23.37 MHz (ff_hot) | 23.37 to 29.09 MHz | extracted core | met |
+| bw_wide | ac.bw_wide_mhz | at least 100 MHz | 127.8 MHz (tt) | 127.8 to 134.1 MHz | extracted core | met |
+| gain_narrow | ac.gain_narrow_db | at least 3 dB | 19.81 dB (ss_hot) | 19.81 to 21.92 dB | extracted core | met |
+| gain_wide | ac.gain_wide_db | at least 3 dB | 6.689 dB (ss_cold) | 6.689 to 7.388 dB | extracted core | met |
+| pushing | ac.push_mhz | at most 4 MHz | 2.783 MHz (ss_hot) | 1.636 to 2.783 MHz | extracted core | met |
+| psrr | mismatch.rejection_db, 16 samples a corner | at least 20 dB | 37.94 dB (ff_cold, sample 1) | 37.94 to 64.93 dB | extracted core | met |
+| bw_narrow_mismatch | mismatch.bw_narrow_mhz, 16 samples a corner | 20 to 40 MHz | 22.7 MHz (ff_hot, sample 7) | 22.7 to 30.16 MHz | extracted core | met |
+| step_trim | step.decay_trim | at most 0.5 | 0.02581 (ff_hot) | 0.01038 to 0.02581 | extracted core | met |
+| step_code0 | step.decay_code0 | at most 0.5 | 0.02699 (ss_hot) | 0.01194 to 0.02699 | extracted core | met |
+| step_code31 | step.decay_code31 | at most 0.5 | 0.07023 (ff_cold) | 0.00355 to 0.07023 | extracted core | met |
+| power | power.narrow_mw | at most 10 mW | 5.877 mW (tt) |  | extracted core | met |
+| cm_stability | cmfb.pm_deg | at least 45 degrees | 68.08 deg (ff_hot) | 68.08 to 77.87 deg | extracted core | met |
+| startup | startup.error_mv | at most 30 mV | 15.61 mV (ff_hot) | 6.244 to 15.61 mV | extracted core | met |
+| model_f0 | model.f0_error_pct | at most 1.5% | not measured | | model | open, model not built |
+| noise (stretch) | noise.input_nv | at most 8 nV/rtHz | 13.76 nV/rtHz (tt) | | extracted core | missed |
+| p1db (stretch) | p1db.input_dbm | at least -30 dBm | -48.74 dBm (tt) | | extracted core | missed |
 
 Only a `SIGNOFF PASS` verdict of `signoff` is a sign-off. The verdict of `signoff/danaif.toml`
 is `SIGNOFF OPEN`: every failing item is on the pending list, `signoff/pending`, with its reason.
