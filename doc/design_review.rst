@@ -122,7 +122,7 @@ project shows the case today.
        unit's drain at ``vcm_ref``. The tank's fixed loads are about 0.9 of the sinks, so the
        steered loads always add current. The ``ctl`` fixed share is gone.
      - Row startup from rest at codes 0 and 31, five corners, extracted core; ``make cmbudget``
-       (steered share used 7.7 to 13.6%, reach 2.3 times the use or more, schematic core)
+       (steered share used 8.0 to 13.6%, reach 2.4 times the use or more, schematic core)
    * - DR13
      - Loop unity gain spread 70 to 1, a 0.6 MHz zero left a slow tail, and the amplifier slewed
        at 0.1 to 0.3 V/us.
@@ -175,7 +175,7 @@ project shows the case today.
      - Rules 2 and 5 did not both fit at ss_hot, code 31: lowering x for load margin drops the
        tails into triode.
      - Blocks pushing, startup
-     - ``vcm_ref`` is unchanged. The loads hold 0.27 to 0.31 V of margin at ss_hot's trimmed
+     - ``vcm_ref`` is unchanged. The loads hold 0.30 V of margin at ss_hot's trimmed
        code and stay saturated at code 31 (0.19 V). Pushing turned out to follow the loads'
        width more than their margin (DR15).
      - ``make cmbudget``; row pushing
