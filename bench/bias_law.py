@@ -10,7 +10,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from danaif import kit, spice  # noqa: E402
-from danaif.crossings import CROSSINGS  # noqa: E402
 
 NETLIST = ROOT / "spice" / "danaif_bias.spice"
 WORK = ROOT / "build" / "bias"
@@ -38,7 +37,7 @@ PUSH_TOL = 0.3
 WIDE_RATIO = (0.88, 0.95)
 VCM_RANGE = (1.0, 1.3)
 
-POINTS = {**kit.CORNERS, **CROSSINGS}
+POINTS = {**kit.CORNERS, **kit.CROSSINGS}
 
 
 def law(code):

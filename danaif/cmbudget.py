@@ -17,7 +17,8 @@ import numpy as np
 
 from bench.cmfb import loop_gain
 from danaif import kit, measure
-from danaif.filterbench import ROOT, Setup, circuit, trimmed_code
+from danaif.filterbench import Setup, circuit, trimmed_code
+from danaif.qbudget import flat_filter as plain_filter
 from danaif.spice import SimulationError
 
 NFET = "msky130_fd_pr__nfet_01v8"
@@ -42,11 +43,7 @@ POLE_SWEEP = (1e5, 1e9)
 
 def flat_filter(hold=False, ring=False):
     """The top level's body, optionally with both loops held open and pair A's gates held."""
-    text = (ROOT / "spice" / "danaif.spice").read_text()
-    match = re.search(r"^\.subckt danaif .*?$(.*?)^\.ends", text, re.S | re.M)
-    if not match:
-        raise RuntimeError("no .subckt danaif in spice/danaif.spice")
-    body = match.group(1)
+    body = plain_filter()
     if hold:
         for loop, instance in LOOPS.items():
             body, count = re.subn(rf"^({instance}\s.*\s)danaif_cmfb\s*$",

@@ -15,17 +15,11 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from bench import ac, cmfb, step
+from bench import ac, bias_law, cmfb, step
 from danaif import spice
+from danaif.kit import CROSSINGS
 from danaif.filterbench import ROOT, Setup
 
-# name: process, vdd, temp, passives
-CROSSINGS = {
-    "ss_cold_1v98": ("ss", 1.98, -40, "high"),
-    "ff_hot_1v62": ("ff", 1.62, 85, "low"),
-    "ss_hot_passives_low": ("ss", 1.62, 85, "low"),
-    "ff_cold_passives_high": ("ff", 1.98, -40, "high"),
-}
 
 # figure: (least, most), as the locked rows hold them
 LIMITS = {
@@ -60,8 +54,6 @@ def startup(setup):
 
 def bias_block(setup):
     """The bias block's own bench at this crossing; its verdict line becomes a figure."""
-    from bench import bias_law
-
     corner = setup.corner
     out = io.StringIO()
     with contextlib.redirect_stdout(out):

@@ -15,6 +15,16 @@ CORNERS = {
     "ff_hot": ("ff", 1.98, 85, "low"),
 }
 
+# The crossings of the specification's ranges, between the five corners: slow devices that
+# are cold at the highest supply, fast devices that are hot at the lowest supply, and passives
+# at the other end from the transistors. Same fields as CORNERS.
+CROSSINGS = {
+    "ss_cold_1v98": ("ss", 1.98, -40, "high"),
+    "ff_hot_1v62": ("ff", 1.62, 85, "low"),
+    "ss_hot_passives_low": ("ss", 1.62, 85, "low"),
+    "ff_cold_passives_high": ("ff", 1.98, -40, "high"),
+}
+
 
 def header(process="tt", vdd=1.8, temp=27, passives="nom", mismatch=False, seed=1):
     if not COMBINED.is_dir():
