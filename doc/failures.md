@@ -67,7 +67,9 @@ positive loop. With the y loop opened the loop gain shows two right-half-plane p
 1 MHz.
 
 The loop changes above removed the oscillation (a 1 uA step settles at every corner and code).
-The bandwidth of the y loop at ff_cold, code 31, is still its weakest case. The table holds the
+The bandwidth of the y loop at ff_cold, code 31, stayed its weakest case in the first cut. The
+common-mode conductance of the rebuilt core now keeps the ring gain at 0.124 or less and the
+least phase margin is 68 degrees (`make cmbudget`, bench cmfb). The table holds the
 tries on the reference's triode foot (XMVT), which sets the tails' margin.
 
 | XMVT width | ss_hot pushing | Cold corners, code 31 | Least margin (bench cmfb) |
@@ -85,8 +87,9 @@ common mode holds at both supplies. The fixed PMOS loads of x sit only 0.11 V ab
 1.62 V and carry about 3.6 pF of gate per side. Near the edge of saturation their gate-drain
 capacitance follows Vsd, so the tank capacitance follows the supply. A lower `vcm_ref` cures it
 (3.48 MHz with a 2.2 um foot) but brings back the common-mode oscillation at code 31 (table
-above), so the row stays open. The next tries are lower-density PMOS loads (a wider pbias unit)
-and a foot current that grows with the code.
+above), so the row stayed open in the first cut. It was closed by the rebuilt common mode and a
+narrower load unit (section "Pushing from the wider loads" below): 2.78 MHz or less at the five
+corners, extracted core.
 
 ## Start-up after the supply ramp
 
@@ -114,9 +117,9 @@ slow to recover for three reasons, found one after the other:
 | Split compensation, kick disabled | 4.9 to 977 mV (local runs of the start-up deck) |
 | Split compensation, kick waiting for nbias (kept) | 20 to 911 mV (same local runs) |
 
-The next step is to bring the sinks up before the loads (derive `pbias` behind `nbias`), so
-that the tank always starts low where the kick works, and to add a pull-down boost for a tank
-that starts high.
+The rebuilt common mode closed the row: the fixed loads now follow replica legs on `nbias`, the
+kick is gone, and the loops slew at 6 V/us or more. The start-up error is 6.2 to 15.6 mV at the
+five corners (bench startup, extracted core).
 
 ## Latched common mode at ss_cold, code 31
 
