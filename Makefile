@@ -44,8 +44,8 @@ cmmismatch: extract
 startplot: extract
 	$(PYTHON) -m danaif.startplot --extracted --corner ss_cold --code 31 --plot doc/startup_ss_cold.png
 
-response:
-	$(PYTHON) -m danaif.response --corner tt --plot doc/response_tt.png
+response: extract
+	$(PYTHON) -m danaif.response --extracted --corner tt --plot doc/response_tt.png
 
 crossings: extract
 	$(PYTHON) -m danaif.crossings --extracted

@@ -15,9 +15,11 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot", type=Path)
     parser.add_argument("--out", type=Path, default=Path("build/response"))
+    parser.add_argument("--extracted", action="store_true", help="the drawn core from make extract")
     args = parser.parse_args(argv)
+    view = "extracted core" if args.extracted else "schematic"
 
-    setup = Setup.local(args.corner, args.out / args.corner)
+    setup = Setup.local(args.corner, args.out / args.corner, extracted=args.extracted)
     code, _ = trimmed_code(setup)
     curves = {}
     for narrow in (True, False):
@@ -40,7 +42,7 @@ def main(argv=None):
         axis.axvline(401.5, color="grey", linewidth=0.8, linestyle=":")
         axis.set_xlabel("Frequency (MHz)")
         axis.set_ylabel("Gain (dB)")
-        axis.set_title(f"DANAIF at {args.corner}, trim code {code} (schematic)")
+        axis.set_title(f"DANAIF at {args.corner}, trim code {code} ({view})")
         axis.set_ylim(-20, 25)
         axis.grid(True, which="both", linewidth=0.3)
         axis.legend()

@@ -61,7 +61,7 @@ failures met on the way are in `doc/failures.md`, and the review table of the pl
 
 ![Trimmed response at tt](doc/response_tt.png)
 
-The plot is the output of `make response` (schematic netlists, tt).
+The plot is the output of `make response` (tt, drawn core extracted, trim code 17).
 
 ## Getting started
 
@@ -74,7 +74,8 @@ python3 -m pip install -r requirements.txt
 make response
 ```
 
-`make response` finds the trimmed code at tt on the whole transistor-level filter, prints the
+`make response` draws and extracts the core, finds the trimmed code at tt on the whole
+transistor-level filter, prints the
 centre, bandwidth and gain in both modes, and writes `doc/response_tt.png`. The test command,
 which CI runs through `.ci/run`, is
 
