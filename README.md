@@ -75,9 +75,8 @@ make response
 ```
 
 `make response` draws and extracts the core, finds the trimmed code at tt on the whole
-transistor-level filter, prints the
-centre, bandwidth and gain in both modes, and writes `doc/response_tt.png`. The test command,
-which CI runs through `.ci/run`, is
+transistor-level filter, prints the centre, bandwidth and gain in both modes, and writes
+`doc/response_tt.png`. The test command, which CI runs through `.ci/run`, is
 
 ```
 make check
