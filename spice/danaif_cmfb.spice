@@ -13,11 +13,11 @@ XRS2 n sense vss sky130_fd_pr__res_high_po W=0.35 L=260
 * input pair
 * A tail on each side and 70 kohm between the sources set gm near 28 uS with no DC drop,
 * so that 20 uA a side slews the 3 pF output at 6.5 V/us while the loop stays near 2 MHz.
-XMI1 fold vref source1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=4.64 as=4.64 pd=16.58 ps=16.58
-XMI2 amp sense source2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XMI1 fold vref source1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMI2 amp sense source2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XRD source1 source2 vss sky130_fd_pr__res_high_po W=0.35 L=70
-XMT1 source1 nfix vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=4 ad=5.8 as=5.8 pd=18.87 ps=18.87
-XMT2 source2 nfix vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=4 ad=5.8 as=5.8 pd=18.87 ps=18.87
+XMT1 source1 nfix vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=4 ad=5.8 as=5.8 pd=31.74 ps=31.74
+XMT2 source2 nfix vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=4 ad=5.8 as=5.8 pd=31.74 ps=31.74
 
 * folding sources, 30 uA a side
 * The PMOS threshold near 1 V leaves no room for a PMOS mirror above the 1.1 V inputs, so
@@ -44,7 +44,7 @@ XMLS ctl amp ls vss sky130_fd_pr__nfet_01v8 W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.5
 XRLS ls limit vss sky130_fd_pr__res_high_po W=0.35 L=2
 * Three trimmed units cap the level shifter at three times what balance needs, so that the
 * steered range follows the sinks, and hold the steered loads off until nbias is up.
-XMLG limit nbias vss vss sky130_fd_pr__nfet_01v8 W=12 L=1 nf=3 ad=3.48 as=3.48 pd=16.74 ps=16.74
+XMLG limit nbias vss vss sky130_fd_pr__nfet_01v8 W=12 L=1 nf=3 ad=3.48 as=3.48 pd=17.16 ps=17.16
 * two steered units against 12 a side on x and 6 on y, so that 0.1 V stays across XMLS
 * and its resistor at ss_cold, code 31
 XMCD ctl ctl vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
