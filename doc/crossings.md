@@ -1,6 +1,6 @@
 # Crossings
 
-Made by `python3 -m danaif.crossings --extracted --jobs 3` on the drawn core extracted, outside CI. Each bench runs once at each crossing
+Made by `python3 -m danaif.crossings --extracted` on the drawn core extracted, outside CI. Each bench runs once at each crossing
 with the limits of its rows. Points: ss_cold_1v98 (ss, 1.98 V, -40 C, passives high), ff_hot_1v62 (ff, 1.62 V, 85 C, passives low), ss_hot_passives_low (ss, 1.62 V, 85 C, passives low), ff_cold_passives_high (ff, 1.98 V, -40 C, passives high).
 
 ## ac
@@ -25,19 +25,19 @@ with the limits of its rows. Points: ss_cold_1v98 (ss, 1.98 V, -40 C, passives h
 
 | Crossing | Figures |
 |---|---|
-| ss_cold_1v98 | pm_deg 75.44, unity gain 1.19 to 1.80 MHz |
-| ff_hot_1v62 | pm_deg 67.4, unity gain 1.50 to 2.25 MHz |
-| ss_hot_passives_low | pm_deg 64.72, unity gain 1.56 to 2.54 MHz |
-| ff_cold_passives_high | pm_deg 77.07, unity gain 1.04 to 1.60 MHz |
+| ss_cold_1v98 | pm_deg 75.46, unity gain 1.19 to 1.80 MHz |
+| ff_hot_1v62 | pm_deg 67.42, unity gain 1.50 to 2.25 MHz |
+| ss_hot_passives_low | pm_deg 64.75, unity gain 1.55 to 2.54 MHz |
+| ff_cold_passives_high | pm_deg 77.08, unity gain 1.04 to 1.60 MHz |
 
 ## startup
 
 | Crossing | Figures |
 |---|---|
-| ss_cold_1v98 | error_mv 6.66504 |
+| ss_cold_1v98 | error_mv 6.66498 |
 | ff_hot_1v62 | error_mv 11.8704 |
-| ss_hot_passives_low | error_mv 9.81774 |
-| ff_cold_passives_high | error_mv 8.24457 |
+| ss_hot_passives_low | error_mv 9.81771 |
+| ff_cold_passives_high | error_mv 8.24454 |
 
 ## bias
 
