@@ -46,7 +46,7 @@ specification judges on the schematic (pushing, psrr) are judged here on that st
 | step_code0 | step.decay_code0 | at most 0.5 | 0.02699 (ss_hot) | 0.01194 to 0.02699 | extracted core | met |
 | step_code31 | step.decay_code31 | at most 0.5 | 0.07023 (ff_cold) | 0.00355 to 0.07023 | extracted core | met |
 | power | power.narrow_mw | at most 10 mW | 5.877 mW (tt) |  | extracted core | met |
-| cm_stability | cmfb.pm_deg | at least 45 degrees | 68.08 deg (ff_hot) | 68.08 to 77.87 deg | extracted core | met |
+| cm_stability | cmfb.pm_deg | at least 45 degrees | 68.1 deg (ff_hot) | 68.1 to 77.89 deg | extracted core | met |
 | startup | startup.error_mv | at most 30 mV | 15.61 mV (ff_hot) | 6.244 to 15.61 mV | extracted core | met |
 | model_f0 | model.f0_error_pct | at most 1.5% | not measured | | model | open, model not built |
 | noise (stretch) | noise.input_nv | at most 8 nV/rtHz | 13.76 nV/rtHz (tt) | | extracted core | missed |
