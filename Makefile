@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/danaif.toml
 CORE_CONFIG := signoff/danaif_core.toml
 
-.PHONY: all check test signoff gmid sizing trimsweep qbudget cmbudget cmmismatch startplot response crossings layout extract layout-plot clean
+.PHONY: all check test model signoff gmid sizing trimsweep qbudget cmbudget cmmismatch startplot response crossings layout extract layout-plot clean
 
 all: check
 
@@ -14,13 +14,18 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the drawn core first, then every row with the core extracted
-signoff: layout
+signoff: layout model
 	@start=$$(date +%s); \
 	signoff run $(CORE_CONFIG); core=$$?; \
 	signoff run $(CONFIG); status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
 	[ $$core -eq 0 ] && [ $$status -eq 0 ]
+
+# the behavioural view, compiled from source on every run
+model:
+	mkdir -p build/model
+	openvaf model/danaif_bpf.va -o build/model/danaif_bpf.osdi
 
 gmid:
 	$(PYTHON) -m danaif.gmid --corners tt ss_cold ss_hot ff_cold ff_hot

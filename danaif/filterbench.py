@@ -72,15 +72,13 @@ class Setup:
 DUT = "Xdut inp inn outp outn narrow trim4 trim3 trim2 trim1 trim0 iref vdd_pin vss danaif"
 
 
-def circuit(setup, code, narrow, vdd=None, source="", options="", supply="", levels=None, dut=DUT):
-    """Title, models, and the filter with its bench set-up; the analysis follows."""
+def preamble(setup, code, narrow, title, vdd=None, supply="", options="", levels=()):
+    """Title, models, supply, reference current and the trim and mode pins; blocks follow."""
     vdd = setup.vdd if vdd is None else vdd
-    levels = levels or [ROOT / "spice" / f"{level}.spice" for level in LEVELS]
     includes = "\n".join(f".include {path}" for path in levels)
     pins = "\n".join(f"R{name} {'vdd' if level else 'vss'} {name} 1k"
                       for name, level in [*bits(code).items(), ("narrow", int(narrow))])
-    source = source or "Vsp sp vss dc 0 ac 0.5\nVsn sn vss dc 0 ac -0.5"
-    return f"""danaif bench, code {code}, {'narrow' if narrow else 'wide'} mode, vdd {vdd}
+    return f"""{title}, code {code}, {'narrow' if narrow else 'wide'} mode, vdd {vdd}
 .include {setup.header}
 .include {setup.netlist}
 {includes}
@@ -95,7 +93,14 @@ Rref vdd iref 10meg
 
 * trim and mode pins through 1 kohm
 {pins}
+"""
 
+
+def circuit(setup, code, narrow, vdd=None, source="", options="", supply="", levels=None, dut=DUT):
+    """Title, models, and the filter with its bench set-up; the analysis follows."""
+    levels = levels or [ROOT / "spice" / f"{level}.spice" for level in LEVELS]
+    source = source or "Vsp sp vss dc 0 ac 0.5\nVsn sn vss dc 0 ac -0.5"
+    return preamble(setup, code, narrow, "danaif bench", vdd, supply, options, levels) + f"""
 * 100 ohm differential source
 {source}
 Rsp sp inp 50
