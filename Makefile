@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/danaif.toml
 CORE_CONFIG := signoff/danaif_core.toml
 
-.PHONY: all check test model signoff gmid sizing trimsweep qbudget cmbudget cmmismatch startplot response crossings layout extract layout-plot clean
+.PHONY: all check test model signoff gmid sizing trimsweep qbudget cmbudget cmmismatch startplot response crossings modeltrim modelresponse layout extract layout-plot clean
 
 all: check
 
@@ -54,6 +54,13 @@ response: extract
 
 crossings: extract
 	$(PYTHON) -m danaif.crossings --extracted
+
+# records through the Verilog-A model, too long for CI
+modeltrim: extract model
+	$(PYTHON) -m danaif.modelrecord trim --extracted --doc doc/model_trim.md
+
+modelresponse: extract model
+	$(PYTHON) -m danaif.modelrecord response --extracted --doc doc/model_response.md --plot doc/model_response.png
 
 layout:
 	$(PYTHON) layout/danaif_core.py

@@ -204,68 +204,81 @@ def supplies(vdd):
     return [v for v in steps if low - 1e-9 <= v <= high + 1e-9]
 
 
-def extract(setup, code):
-    """Every block run at one code, and the model parameters and block figures they give."""
+def _mode(setup, code, narrow):
+    """Admittance, transconductor and buffer runs in one mode, and the section they make."""
+    freq, y_x, x_dc = admittance(setup, code, narrow)
+    tank = section.fit_tank(freq, y_x)
+    gm = transconductor(setup, code, narrow, x_dc)
+    buf = buffer(setup, code, narrow, x_dc, "input")
+    grid, h = section.response(tank, gm[:2], buf[:2])
+    return dict(section=section.section(grid, h), tank=tank, gm=gm, buffer=buf, x_dc=x_dc)
+
+
+def extract(setup, code, full=True):
+    """Every block run at one code, and the model parameters and block figures they give.
+
+    Without full, only narrow mode and the output loading are run, for sweeps of the centre:
+    wide mode then copies narrow mode and the supply terms are left at zero.
+    """
+    modes = {"narrow": _mode(setup, code, True)}
+    if full:
+        modes["wide"] = _mode(setup, code, False)
+    narrow = modes["narrow"]
+    f0 = narrow["section"].f0
+
     figures = {}
-    sections = {}
-    tanks = {}
-    gains = {}
-    for narrow in (True, False):
-        mode = "narrow" if narrow else "wide"
-        freq, y_x, x_dc = admittance(setup, code, narrow)
-        tank = section.fit_tank(freq, y_x)
-        freq_gm, current, pins, source_current = transconductor(setup, code, narrow, x_dc)
-        freq_buf, gain, _, _ = buffer(setup, code, narrow, x_dc, "input")
-        grid, h = section.response(tank, (freq_gm, current), (freq_buf, gain))
-        sections[mode] = section.section(grid, h)
-        gains[mode] = (freq_buf, gain)
-        tanks[mode] = tank
-        f0 = sections[mode].f0
-        figures[f"gm_in_{mode}_ms"] = abs(_at(freq_gm, current, f0)) * 1e3
+    for mode, run in modes.items():
+        freq_gm, current = run["gm"][:2]
+        freq_buf, gain = run["buffer"][:2]
+        tank = run["tank"]
+        f0_mode = run["section"].f0
+        figures[f"gm_in_{mode}_ms"] = abs(_at(freq_gm, current, f0_mode)) * 1e3
         figures[f"c_x_{mode}_pf"] = tank.c * 1e12
         figures[f"g_x_{mode}_us"] = tank.g * 1e6
         figures[f"l_{mode}_nh"] = tank.l * 1e9
         figures[f"loss_{mode}_us"] = tank.loss * 1e6
-        figures[f"buffer_gain_{mode}"] = abs(_at(freq_buf, gain, f0))
-        if narrow:
-            divider = _at(freq_gm, pins, f0)
-            c_in = (_at(freq_gm, source_current, f0) / (divider / 2)).imag / (2 * math.pi * f0)
-            x_narrow = x_dc
+        figures[f"buffer_gain_{mode}"] = abs(_at(freq_buf, gain, f0_mode))
 
-    figures["g_nr_us"] = section.negative_share(tanks["narrow"], tanks["wide"]) * 1e6
-    f0 = sections["narrow"].f0
+    # input loading
+    freq_gm, _, pins, source_current = narrow["gm"]
+    divider = _at(freq_gm, pins, f0)
+    c_in = (_at(freq_gm, source_current, f0) / (divider / 2)).imag / (2 * math.pi * f0)
 
     # output loading
-    freq_buf, z_out, _, vo_cm = buffer(setup, code, True, x_narrow, "output")
+    freq_buf, z_out, _, vo_cm = buffer(setup, code, True, narrow["x_dc"], "output")
     r_out = _at(freq_buf, z_out, f0).real
     if not r_out > 0:
         raise MeasurementError(f"buffer output resistance {r_out:.4g} ohm is not positive")
     load_pole = abs(1 + 2j * math.pi * f0 * r_out * LOAD)
-
-    # supply: x through the core and loops, then the buffers, plus the buffers' own
-    freq_x, x_common, x_differential = supply_to_x(setup, code)
-    freq_buf, gain = gains["narrow"]
-    _, own_differential, own_common, _ = buffer(setup, code, True, x_narrow, "supply")
-    a_buf = _at(freq_buf, gain, f0)
-    supply_cm = a_buf * _at(freq_x, x_common, f0) + _at(freq_buf, own_common, f0)
-    supply_dm = a_buf * _at(freq_x, x_differential, f0) + _at(freq_buf, own_differential, f0)
-
-    # centre against supply from the tank alone
-    resonance = {vdd: section.fit_tank(*admittance(setup, code, True, vdd)[:2]).resonance
-                 for vdd in supplies(setup.vdd)}
-
-    # gains a volt across the pins and before the output pole
-    pin_gain = load_pole / abs(_at(freq_gm, pins, f0))
-    parameters = Parameters(
-        f0_narrow=sections["narrow"].f0, q_narrow=sections["narrow"].q,
-        gain_narrow=sections["narrow"].gain * pin_gain,
-        f0_wide=sections["wide"].f0, q_wide=sections["wide"].q,
-        gain_wide=sections["wide"].gain * pin_gain,
-        vdd_nom=setup.vdd, push=section.pushing(resonance),
-        supply_cm=_signed(supply_cm), supply_dm=_signed(supply_dm),
-        c_in=c_in, vo_cm=vo_cm, r_out=r_out)
     figures["r_out_ohm"] = r_out
     figures["c_in_ff"] = c_in * 1e15
+
+    push = supply_cm = supply_dm = 0.0
+    if full:
+        figures["g_nr_us"] = section.negative_share(narrow["tank"], modes["wide"]["tank"]) * 1e6
+
+        # supply: x through the core and loops, then the buffers, plus the buffers' own
+        freq_x, x_common, x_differential = supply_to_x(setup, code)
+        freq_buf, gain = narrow["buffer"][:2]
+        _, own_differential, own_common, _ = buffer(setup, code, True, narrow["x_dc"], "supply")
+        a_buf = _at(freq_buf, gain, f0)
+        supply_cm = _signed(a_buf * _at(freq_x, x_common, f0) + _at(freq_buf, own_common, f0))
+        supply_dm = _signed(a_buf * _at(freq_x, x_differential, f0)
+                            + _at(freq_buf, own_differential, f0))
+
+        # centre against supply from the tank alone
+        resonance = {vdd: section.fit_tank(*admittance(setup, code, True, vdd)[:2]).resonance
+                     for vdd in supplies(setup.vdd)}
+        push = section.pushing(resonance)
+    wide = modes.get("wide", narrow)["section"]
+
+    # gains a volt across the pins and before the output pole
+    pin_gain = load_pole / abs(divider)
+    parameters = Parameters(
+        f0_narrow=f0, q_narrow=narrow["section"].q, gain_narrow=narrow["section"].gain * pin_gain,
+        f0_wide=wide.f0, q_wide=wide.q, gain_wide=wide.gain * pin_gain,
+        vdd_nom=setup.vdd, push=push, supply_cm=supply_cm, supply_dm=supply_dm,
+        c_in=c_in, vo_cm=vo_cm, r_out=r_out)
     return parameters, figures
 
 
@@ -293,10 +306,10 @@ set num_threads=1
 """
 
 
-def model_response(setup, parameters, narrow, name="model"):
+def model_response(setup, parameters, narrow, name="model", vdd=None):
     """The model's differential gain over the same sweep as the transistor filter's."""
     start, stop, points = RESPONSE
     control = f"ac dec {points} {start:g} {stop:g}\nwrdata {name}.dat v(outp)-v(outn)"
-    setup.run(model_deck(parameters, narrow, setup.vdd, control), name)
+    setup.run(model_deck(parameters, narrow, vdd or setup.vdd, control), name)
     freq, (h,) = _read(setup, name, 1)
     return freq, h
