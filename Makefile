@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/danaif.toml
 CORE_CONFIG := signoff/danaif_core.toml
 
-.PHONY: all check test signoff gmid sizing trimsweep qbudget cmbudget cmmismatch startplot response crossings layout extract layout-plot clean
+.PHONY: all check test signoff gmid sizing trimsweep qbudget cmbudget cmmismatch startplot response crossings datasheet layout extract layout-plot clean
 
 all: check
 
@@ -49,6 +49,11 @@ response: extract
 
 crossings: extract
 	$(PYTHON) -m danaif.crossings --extracted
+
+# Its prerequisites redraw and re-extract the core, so it runs without -j and never beside
+# another make of this tree, to keep them from racing on build/gds and build/extracted
+datasheet: extract startplot layout-plot
+	$(PYTHON) -m danaif.datasheet
 
 layout:
 	$(PYTHON) layout/danaif_core.py

@@ -6,7 +6,8 @@ from danaif import measure
 from danaif.filterbench import Setup, ac_response, circuit, trimmed_code
 
 
-def rejection(setup, code):
+def supply_transfer(setup, code):
+    """Frequency and v(outp,outn)/v(vdd) with the inputs quiet and the supply driven."""
     control = """
 .control
 set num_threads=1
@@ -19,7 +20,11 @@ wrdata supply.dat (v(outp)-v(outn))/v(vdd)
     deck = circuit(setup, code, True, source=quiet, supply=f"dc {setup.vdd} ac 1")
     setup.run(deck + control, "supply")
     freq, (transfer,) = measure.read_wrdata(setup.workdir / "supply.dat", 1, complex=True)
-    return measure.rejection_db(freq, transfer)
+    return freq, transfer
+
+
+def rejection(setup, code):
+    return measure.rejection_db(*supply_transfer(setup, code))
 
 
 def main():

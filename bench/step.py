@@ -10,13 +10,18 @@ RISE = 100e-12
 STEP = 20e-3
 
 
-def decay(setup, code):
+def response(setup, code):
+    """Time and v(outp,outn) for the differential step at EDGE."""
     half = STEP / 2
     source = "\n".join([
         f"Vsp sp vss pwl(0 0 {EDGE:g} 0 {EDGE + RISE:g} {half:g})",
         f"Vsn sn vss pwl(0 0 {EDGE:g} 0 {EDGE + RISE:g} {-half:g})",
     ])
-    time, vout = differential_transient(setup, code, source, EDGE + 66e-9, 5e-12, f"step{code}_")
+    return differential_transient(setup, code, source, EDGE + 66e-9, 5e-12, f"step{code}_")
+
+
+def decay(setup, code):
+    time, vout = response(setup, code)
     return measure.decay(time, vout, EDGE)
 
 
