@@ -55,7 +55,17 @@ response: extract
 crossings: extract
 	$(PYTHON) -m danaif.crossings --extracted
 
-.PHONY: all check test model signoff gmid sizing trimsweep qbudget cmbudget cmmismatch startplot response crossings modeltrim modelresponse datasheet layout extract layout-plot clean
+# records through the Verilog-A model, too long for CI
+modeltrim: extract model
+	$(PYTHON) -m danaif.modelrecord trim --extracted --doc doc/model_trim.md
+
+modelresponse: extract model
+	$(PYTHON) -m danaif.modelrecord response --extracted --doc doc/model_response.md --plot doc/model_response.png
+
+# Its prerequisites redraw and re-extract the core, so it runs without -j and never beside
+# another make of this tree, to keep them from racing on build/gds and build/extracted
+datasheet: extract startplot layout-plot
+	$(PYTHON) -m danaif.datasheet
 
 layout:
 	$(PYTHON) layout/danaif_core.py
