@@ -235,3 +235,118 @@ whole filter meets every row at those points (ac, step, cmfb and start-up benche
 `doc/crossings.md`, and the signoff corners), and the trim law that matters is the simulated one
 of `make trimsweep`, whose steps stay at or under 3.43%. The bench's limits are kept, and the
 misses are listed here rather than loosened.
+
+## Input noise over 8 nV/rtHz
+
+The noise stretch row asks for at most 8 nV/rtHz at the input at the centre, narrow mode,
+trimmed code, with the source resistors noiseless. The filter gives 13.76 nV/rtHz at tt
+(`signoff sim signoff/danaif.toml noise --corner tt`, drawn core extracted, other blocks
+schematic). The per-device print of the same deck (`print all` in the noise1 plot) shows that
+the tank's own devices set the figure, and the input pair comes only fourth:
+
+| Devices | Share of the noise power | Input-referred |
+|---|---|---|
+| x fixed loads | 21.6% | 6.40 nV/rtHz |
+| Gyrator pair B (y to x) | 19.7% | 6.11 nV/rtHz |
+| Gyrator pair A (x to y) | 17.6% | 5.77 nV/rtHz |
+| Input pair | 17.0% | 5.67 nV/rtHz |
+| y fixed loads | 8.0% | 3.89 nV/rtHz |
+| Loss element | 6.3% | 3.45 nV/rtHz |
+| Negative resistor pair | 4.8% | 3.01 nV/rtHz |
+| Steered loads and common-mode conductance | 4.9% | 3.03 nV/rtHz |
+| Buffers, bias, loops and coupling resistors | 0.1% | |
+
+The tank's noise is a current on x, so referred to the input it falls as 1/gm_in, while the
+input pair's own noise falls only as the square root. We scaled the input transconductor by
+65/29 at the same density (pair W=90.78 nf=13, tail 65 units) and raised the pair-density leg of
+the x load replica from 8 to 13 units (XMRXA W=36.56, XMRXAT W=52), so that the fixed loads
+still carry about 0.9 of the larger x sinks. The same command and view then gave 7.40 nV/rtHz,
+which meets the row. The other figures at tt, each from `signoff sim signoff/danaif.toml BENCH
+--corner tt` on both netlists:
+
+| Figure | Filter as drawn | Input transconductor x 2.24 |
+|---|---|---|
+| noise.input_nv | 13.76 nV/rtHz | 7.40 nV/rtHz |
+| p1db.input_dbm | -48.74 dBm | -49.00 dBm |
+| ac.f0_mhz (trim code) | 397.48 MHz (17) | 402.10 MHz (18) |
+| ac.bw_narrow_mhz | 24.30 MHz | 37.97 MHz |
+| ac.bw_wide_mhz | 127.8 MHz | 141.0 MHz |
+| ac.gain_narrow_db | 21.33 dB | 23.77 dB |
+| ac.gain_wide_db | 7.14 dB | 12.59 dB |
+| ac.push_mhz | 1.94 MHz | 1.91 MHz |
+| step.decay_trim, decay_code0, decay_code31 | 0.022, 0.023, 0.023 | 0.0028, 0.0061, 0.0016 |
+| tone.select_db | 18.23 dB | 14.97 dB |
+| power.narrow_mw | 5.88 mW | 6.97 mW |
+
+Every limit held at tt, but the narrow bandwidth nearly reached its 40 MHz edge there, and at
+ss_hot it went past it, to 47.71 MHz against 29.09 MHz before (`signoff sim signoff/danaif.toml
+ac --corner ss_hot`). The change was therefore not kept. The larger pair and the load units that
+feed it add their output conductance to x, close to 90 uS per side at tt judging by the narrow
+bandwidth, and the negative resistor in the drawn core is sized for the old loss. The lower
+selectivity at tt has the same cause.
+
+The row is within reach, but not from the schematic blocks alone. The negative resistor must grow
+by about the added conductance to bring the narrow bandwidth back into its window at every
+corner, which means a new drawn core, its extraction and the mismatch rows again. The price is
+power, about 1.1 mW at tt here. The tank's noise follows the gyrator's gm, which w0 C fixes, so
+gm_in is the only lever short of quieter loads (the fixed loads of x and y are 30% of the noise
+power, and longer loads with less gm for their current would also be a change in the core).
+
+## Compression under -30 dBm
+
+The p1db stretch row asks for an input 1 dB compression point of -30 dBm or more in narrow mode
+at the centre, trimmed code. The filter gives -48.74 dBm at tt (`signoff sim
+signoff/danaif.toml p1db --corner tt`, drawn core extracted, other blocks schematic). We had
+expected about -44 dBm from detuning alone, because a 2% loss of the gyrator's gm moves f0 by
+8 MHz.
+
+Local runs of the p1db deck at -60 and -48.7 dBm, at the centre and 8 MHz either side, with the
+tank nodes saved, show where it compresses. At -48.7 dBm the differential swing is only 41 mV
+peak on x and 38 mV on y. A resonance fitted to the three gains has its centre 3.9 MHz lower
+(about 1% of gyrator gm) and its peak 0.7 dB lower, so roughly a quarter of the 1 dB is
+detuning and the rest is lost Q. In narrow mode the net conductance on x is the small difference
+between the tank's loss and the negative resistor (the bandwidth shrinks 5.3 times from wide
+mode), so a 1% compression of the cross-coupled pair and of the gyrator's excess-phase gain shows
+up as several percent more net loss.
+
+The swing at compression is fixed by the core, so the only lever in the schematic blocks is the
+gain into the tank. We scaled the input transconductor by 19/29 at the same density (pair
+W=26.53 nf=4, tail 19 units) and lowered the pair-density leg of the x load replica from 8 to 7
+units (XMRXA W=19.69, XMRXAT W=28). The same command and view gave -47.19 dBm, 1.55 dB better
+and still 17.2 dB short. The other figures at tt, from `signoff sim signoff/danaif.toml ac
+--corner tt` and the noise bench:
+
+| Figure | Filter as drawn | Input transconductor x 0.66 |
+|---|---|---|
+| p1db.input_dbm | -48.74 dBm | -47.19 dBm |
+| noise.input_nv | 13.76 nV/rtHz | 19.67 nV/rtHz |
+| ac.f0_mhz (trim code) | 397.48 MHz (17) | 399.18 MHz (17) |
+| ac.bw_narrow_mhz | 24.30 MHz | 21.39 MHz |
+| ac.bw_wide_mhz | 127.8 MHz | 125.8 MHz |
+| ac.gain_narrow_db | 21.33 dB | 19.04 dB |
+| ac.gain_wide_db | 7.14 dB | 3.87 dB |
+| ac.push_mhz | 1.94 MHz | 1.86 MHz |
+
+The 3.7 dB less gm_in bought only 1.55 dB. The input pair's output conductance and its load
+units are part of the narrow-mode loss, so removing them narrows the band (24.3 to 21.4 MHz) and
+the narrow gain falls only 2.3 dB. The narrower band then turns the same loss of Q and the same
+detuning into more dB. The change was not kept, and this lever is used up anyway. The wide gain
+is 0.87 dB above its 3 dB limit, and a local run of the ac figures at ff_hot put the narrow
+bandwidth at 20.36 MHz, at the edge of its window.
+
+The rest would have to come from the tank's linearity. The remaining 17 dB needs about seven
+times the swing at the same gain, near 300 mV differential on x. The pairs' linear range follows
+their Veff (0.17 V at gm/ID 12), so the gyrator pairs and the negative resistor would need a
+degeneration factor of about seven. At the same effective gm, which f0 and the cancellation of
+the loss depend on, that is seven times their current and width. The pairs and the negative
+resistor carry 0.83 mA at tt, so the core alone would add about 9 mW and take the filter from
+5.88 mW to about 15 mW, over the 10 mW of row power. The wider devices would also add their
+capacitance to the 1 pF on each node, and 150 mV per side takes most of the 0.25 V margin of the
+x loads at ss_hot.
+
+Noise and compression pull gm_in in opposite directions, and each attempt moved the other row
+the wrong way. The noise attempt took p1db to -49.00 dBm, and this one took the noise to
+19.67 nV/rtHz. The noise attempt lost only 0.26 dB of compression, because its wider band
+tolerates more loss of Q. Both rows together ask for about 23 dB more range between the noise
+floor and the compression point (4.7 dB of noise and 18.7 dB of compression), and that range is
+set by the tank's current, not by the input stage.
