@@ -13,7 +13,7 @@ from danaif.measure import MeasurementError
 OSDI = ROOT / "build" / "model" / "danaif_bpf.osdi"
 TOP = ROOT / "spice" / "danaif.spice"
 LOAD = 0.5e-12
-SWEEP = (200e6, 800e6, 601)
+SWEEP = (100e6, 1.2e9, 1101)
 RESPONSE = (100e6, 1e9, 200)
 PUSH_STEP = 0.1
 SUPPLY_RANGE = (1.62, 1.98)
