@@ -10,6 +10,10 @@ import numpy as np
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# The kit's models need ngspice's HSPICE-compatible behaviour. signoff gives its runs a start-up
+# file with these lines, so runs outside it get the same one, or their figures would differ.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
 
 class SimulationError(RuntimeError):
     pass
@@ -22,6 +26,9 @@ def run(deck, workdir=None, timeout=600, name="run"):
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    if not env.get("SPICE_USERINIT_DIR"):
+        (workdir / ".spiceinit").write_text(SPICEINIT)
+        env["SPICE_USERINIT_DIR"] = str(workdir)
     try:
         proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
                               text=True, timeout=timeout, env=env)
