@@ -48,14 +48,15 @@ specification judges on the schematic (pushing, psrr) are judged here on that st
 | power | power.narrow_mw | at most 10 mW | 5.877 mW (tt) |  | extracted core | met |
 | cm_stability | cmfb.pm_deg | at least 45 degrees | 68.1 deg (ff_hot) | 68.1 to 77.89 deg | extracted core | met |
 | startup | startup.error_mv | at most 30 mV | 15.61 mV (ff_hot) | 6.244 to 15.61 mV | extracted core | met |
-| model_f0 | model.f0_error_pct | at most 1.5% | not measured | | model | open, model not built |
+| model_f0 | model.f0_error_pct | at most 1.5% | 0.0089% (ss_hot) | 0.0049 to 0.0089% | model against extracted core | met |
 | noise (stretch) | noise.input_nv | at most 8 nV/rtHz | 13.76 nV/rtHz (tt) | | extracted core | missed |
 | p1db (stretch) | p1db.input_dbm | at least -30 dBm | -48.74 dBm (tt) | | extracted core | missed |
 
-Only a `SIGNOFF PASS` verdict of `signoff` is a sign-off. The verdict of `signoff/danaif.toml`
-is `SIGNOFF OPEN`: every failing item is on the pending list, `signoff/pending`, with its reason.
-The drawn core's own configuration, `signoff/danaif_core.toml`, ends `SIGNOFF PASS` (KLayout and
-Magic DRC, LVS, C extraction, its two capacitance rows and the planted layout fault). The design
+Only a `SIGNOFF PASS` verdict of `signoff` is a sign-off. Both configurations end `SIGNOFF
+PASS`: `signoff/danaif.toml` with every binding row met and its two planted circuit faults
+caught, and the drawn core's own configuration, `signoff/danaif_core.toml`, with KLayout and
+Magic DRC, LVS, C extraction, its capacitance rows and the planted layout fault. The stretch
+rows gate nothing. They are printed as missed and stay on `signoff/pending` with their reasons. The design
 failures met on the way are in `doc/failures.md`, and the review table of the plan is
 `doc/design_review.rst`.
 
@@ -65,8 +66,8 @@ The plot is the output of `make response` (tt, drawn core extracted, trim code 1
 
 ## Getting started
 
-The project needs the sky130A kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KLayout and
-`signoff`, the project's sign-off tool, on the PATH. Python packages, gdstk among them, are in
+The project needs the sky130A kit under `$PDK_ROOT`, ngspice 45, OpenVAF, Magic, Netgen,
+KLayout and `signoff`, the project's sign-off tool, on the PATH. Python packages, gdstk among them, are in
 `requirements.txt`.
 
 ```
@@ -82,9 +83,10 @@ transistor-level filter, prints the centre, bandwidth and gain in both modes, an
 make check
 ```
 
-It runs the unit tests of the measurement and trim code, draws the core (`make layout`), then
-runs `signoff run` on `signoff/danaif_core.toml` and on `signoff/danaif.toml`, and prints
-`signoff/pending`.
+It runs the unit tests of the measurement, trim and model-extraction code, draws the core
+(`make layout`), compiles the Verilog-A model with OpenVAF (`make model`), then runs `signoff
+run` on `signoff/danaif_core.toml` and on `signoff/danaif.toml`, and prints `signoff/pending`.
+The datasheet, `doc/datasheet.md`, is the document for users of the IP.
 
 ## Pins
 
@@ -110,6 +112,7 @@ The subcircuit `danaif` in `spice/danaif.spice` has the port order
 | `danaif_buf` | `spice/danaif_buf.spice` | NMOS source follower with a fixed current sink |
 | `danaif_bias` | `spice/danaif_bias.spice` | Mirrors from `iref`, the multiplying trim, `vcm_ref` and `nbias` on their own PMOS diode, and the replica legs that make the gates of the fixed loads |
 | `danaif` | `spice/danaif.spice` | Top level with the estimated wire loads between blocks |
+| `danaif_bpf` | `model/danaif_bpf.va` | Verilog-A model of the whole filter for chip-level simulation: a second-order section a mode with its loading and supply terms, described in `doc/datasheet.md` |
 
 ### Common mode
 
@@ -152,15 +155,19 @@ copies, so the fine steps are close to geometric and grow slightly towards the t
 | `mismatch` | `bench/mismatch.py` | Supply rejection and narrow bandwidth of each mismatch sample, trimmed on its own |
 | `cmfb` | `bench/cmfb.py` | Phase margin and unity gain of both common-mode loops by Middlebrook's double injection, both modes, codes 0 and 31 |
 | `startup` | `bench/startup.sp` | Common-mode and differential error after a supply ramp and a differential kick, codes 0 and 31 |
+| `model` | `bench/model.py` | Centre, bandwidth and gain of the Verilog-A model, with its parameters from runs of the blocks alone, against the whole transistor filter at the trimmed code, both modes |
 | `noise`, `p1db` | `bench/noise.py`, `bench/p1db.py` | Stretch rows at tt |
 | `core_cap` | `bench/core_cap.py` | Node capacitance of the drawn core alone (configuration `signoff/danaif_core.toml`) |
 
 The Python code that finds the centre, bandwidth (with the rule that a rising phase through
 the centre means an unstable tank), rejection, decay, tone gains, phase margin, loop crossover
-and compression is in `danaif/measure.py`, the trim search in `danaif/trim.py`. Both have tests
-in `tests/`, with inputs written here in `tests/cases/`. The planted faults are patches in
-`tests/faults/`, applied to a copy by `signoff`: the error amplifier's inputs swapped (caught by
-row startup) and the negative resistor's quad wired as two diodes (caught by LVS).
+and compression is in `danaif/measure.py`, the trim search in `danaif/trim.py`, and the fit of
+the tank's admittance and the model's section in `danaif/section.py`. All have tests in `tests/`,
+with inputs written here in `tests/cases/`. The planted faults are patches in `tests/faults/`,
+applied to a copy by `signoff`: the error amplifier's inputs swapped (caught by row startup),
+the input coupling capacitors drawn a tenth as wide, which drops the model's gain with the
+filter's (caught by row gain_wide), and the negative resistor's quad wired as two diodes (caught
+by LVS).
 
 ## Other commands
 
@@ -172,12 +179,17 @@ row startup) and the negative resistor's quad wired as two diodes (caught by LVS
 | `make cmbudget` | Common-mode budget at the five corners, codes 0, trimmed and 31, both modes (`doc/cmbudget.md`) |
 | `make crossings` | The ac, step, cmfb and start-up benches and the bias block's bench at the four crossings of the specification's ranges, extracted core (`doc/crossings.md`) |
 | `make trimsweep` | Centre at all 32 trim codes and every corner on the extracted core, with the step between codes (`doc/trimsweep.md`). Without `--extracted` the module runs the schematic core |
+| `make model` | Compiles `model/danaif_bpf.va` into `build/model/danaif_bpf.osdi` |
+| `make modeltrim` | Centre at all 32 codes and every corner through the model, each code from its own block runs, against the whole transistor filter at three codes (`doc/model_trim.md`) |
+| `make modelresponse` | Narrow-mode response through the model against the transistors at the five corners, selectivity at 400 and 403 MHz, and the supply terms (`doc/model_response.md`, `doc/model_response.png`) |
+| `make datasheet` | The datasheet's curves (`doc/ds_*.png`, the start-up and layout plots) and their figures (`doc/datasheet_runs.md`) |
 | `make startplot` | Start-up from rest at ss_cold, code 31, extracted core (`doc/startup_ss_cold.png`) |
 | `make qbudget` | Conductance budget of the tank at the trimmed code (tt, ss_hot, ff_cold) |
 | `make gmid`, `make sizing` | gm/ID tables of the kit's devices at the five corners, and the first sizing from them |
 | `python3 bench/bias_law.py` | Trim law, replica load units, supply pushing and `vcm_ref` of the bias block alone |
 
-## Not built yet
+## Open items
 
-The Verilog-A model, its bench (row model_f0) and the planted fault that moves a figure of the
-model are not built. They are listed in `signoff/pending`.
+Only the two stretch rows are open (noise and compression). They gate nothing, and
+`doc/failures.md` records an attempt at each with its analysis. They are listed in
+`signoff/pending`.

@@ -227,14 +227,31 @@ ss_cold, so the base ran 0.34% above the law and the bias bench's law error at s
 ## Bias block bench at the cold points
 
 The bias block's own bench (`bench/bias_law.py`) holds the unit current to its intended law
-within 2% and `vcm_ref` between 1.0 and 1.3 V. At ff_cold and at the two cold crossings it
-misses both: the law error reaches 2.6% and `vcm_ref` falls to 0.986 V at code 0
-(`doc/crossings.md`). Both are by design rather than faults. `vcm_ref` follows the NMOS
-threshold, which is lowest there, and the mirror stages' ratios drift a little at -40 C. The
+within 2% and `vcm_ref` between 1.0 and 1.3 V. At the two cold crossings it misses the law,
+whose error reaches 2.19% (`doc/crossings.md`), and `vcm_ref` comes within 5 mV of its lower
+bound there (1.005 V at code 0). Both are by design rather than faults. `vcm_ref` follows the
+NMOS threshold, which is lowest there, and the mirror stages' ratios drift a little at -40 C.
+(The record before the ngspice behaviour fix below had 2.6% and 0.986 V.) The
 whole filter meets every row at those points (ac, step, cmfb and start-up benches in
 `doc/crossings.md`, and the signoff corners), and the trim law that matters is the simulated one
 of `make trimsweep`, whose steps stay at or under 3.43%. The bench's limits are kept, and the
 misses are listed here rather than loosened.
+
+## Local runs without the kit's ngspice behaviour
+
+The make targets that run ngspice outside signoff (`make trimsweep`, `make response`, the
+datasheet and model records, and the budgets) started ngspice with no start-up file, while
+signoff gives its runs one with `set ngbehavior=hsa` and `set ng_nomodcheck`, which the kit's
+models expect. The same deck then gave different figures. At tt, code 17, on the extracted core,
+plain ngspice put the narrow-mode peak at 397.37 MHz and 21.67 dB, and signoff's run of the same
+deck at 397.48 MHz and 21.33 dB. At ff_hot the trim search picked code 18 in place of 19.
+
+`danaif/spice.py` now writes the same three lines into each run folder and points ngspice at
+them whenever signoff has not set its own, and a local run of that deck gives 397.48 MHz and
+21.33 dB. `make datasheet`, `make modeltrim`, `make modelresponse`, `make trimsweep`,
+`make response`, `make cmbudget`, `make crossings` and `make cmmismatch` were run again after the
+fix and their records in `doc/` replaced. `doc/early_risks.md` and the `make qbudget`, `make gmid`
+and `make sizing` tables from the first sizing were not run again.
 
 ## Input noise over 8 nV/rtHz
 
