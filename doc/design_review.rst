@@ -57,7 +57,7 @@ project shows the case today.
      - Blocks centre
      - Multiplying trim with four geometric ranges and near-geometric fine steps, finger counts
        fitted to the measured law of f0 against current on the extracted core. The span is
-       2.42 to 2.51 at the five corners and the largest step 3.43% (DR16). The trimmed centre
+       2.41 to 2.52 at the five corners and the largest step 3.43% (DR16). The trimmed centre
        stays within 1.5% of 401.5 MHz at every corner.
      - Row centre at five corners; ``make trimsweep`` over all 32 codes, extracted core
    * - DR6
@@ -154,7 +154,7 @@ project shows the case today.
      - All 32 codes are simulated at five corners on the extracted core (``make trimsweep``).
        Each fine bit adds a leg to the base and also switches as many fingers out of the p5
        diode, so the steps no longer shrink across a range. The largest step is 3.43% (ff_hot,
-       6 to 7), the range boundaries are 2.7% to 3.4%, and the least span is 2.42 (ss_hot)
+       6 to 7), the range boundaries are 2.7% to 3.4%, and the least span is 2.41 (ss_hot)
        (doc/early_risks.md, tries in doc/failures.md).
      - ``make trimsweep``, ``doc/trimsweep.md``; trim law in ``bench/bias_law.py``; row centre
    * - DR17

@@ -142,7 +142,7 @@ The trim is multiplying: `trim3` and `trim4` switch two cascaded mirror ratios (
 fingers to a base of 53 and switches as many fingers out of the 40-finger diode that the base
 copies, so the fine steps are close to geometric and grow slightly towards the top of a range.
 `make trimsweep` simulates all 32 codes at the five corners on the extracted core
-(`doc/trimsweep.md`): the span is 2.42 or more and the largest step 3.43%.
+(`doc/trimsweep.md`): the span is 2.41 or more and the largest step 3.43%.
 
 ## Benches
 

@@ -87,7 +87,7 @@ on its own.
 
 ![Centre against trim code](ds_trim_law.png)
 
-The steps are 2.7 to 3.43% of the centre, so one code always lands within 1.75% of 401.5 MHz,
+The steps are 2.32 to 3.43% of the centre, so one code always lands within 1.75% of 401.5 MHz,
 inside the 2% that the centre row allows.
 
 ![Narrow-mode step response at tt](ds_step.png)
