@@ -3,17 +3,8 @@
 import sys
 
 from danaif import measure
-from danaif.filterbench import Setup, ac_response, centre, trimmed_code
-
-SUPPLY_RANGE = (1.62, 1.98)
-
-
-def pushing_supplies(vdd):
-    low, high = SUPPLY_RANGE
-    steps = [round(vdd + delta, 3) for delta in (-0.1, 0.1)]
-    inside = [v for v in steps if low - 1e-9 <= v <= high + 1e-9]
-    # The typical corner is pushed both ways; a corner at either end of the range only inward.
-    return inside
+from danaif.filterbench import (SUPPLY_RANGE, Setup, ac_response, centre, pushing_supplies,
+                                trimmed_code)
 
 
 def main(setup=None):

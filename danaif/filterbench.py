@@ -69,6 +69,18 @@ class Setup:
         return spice.run(deck, self.workdir, name=f"{name}{count}" if count else name)
 
 
+SUPPLY_RANGE = (1.62, 1.98)
+
+
+def pushing_supplies(vdd):
+    """Supplies 100 mV from vdd that stay inside the range, for the centre's pushing."""
+    low, high = SUPPLY_RANGE
+    steps = [round(vdd + delta, 3) for delta in (-0.1, 0.1)]
+    inside = [v for v in steps if low - 1e-9 <= v <= high + 1e-9]
+    # The typical corner is pushed both ways; a corner at either end of the range only inward.
+    return inside
+
+
 DUT = "Xdut inp inn outp outn narrow trim4 trim3 trim2 trim1 trim0 iref vdd_pin vss danaif"
 
 

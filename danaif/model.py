@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from danaif import measure, section
-from danaif.filterbench import ROOT, circuit, preamble
+from danaif import measure, section, spice
+from danaif.filterbench import ROOT, circuit, preamble, pushing_supplies
 from danaif.measure import MeasurementError
 
 OSDI = ROOT / "build" / "model" / "danaif_bpf.osdi"
@@ -15,8 +15,6 @@ TOP = ROOT / "spice" / "danaif.spice"
 LOAD = 0.5e-12
 SWEEP = (100e6, 1.2e9, 1101)
 RESPONSE = (100e6, 1e9, 200)
-PUSH_STEP = 0.1
-SUPPLY_RANGE = (1.62, 1.98)
 
 PINS = "trim4 trim3 trim2 trim1 trim0"
 BIAS = f"Xbias iref {PINS} narrow nbias nfix pbias_x pbias_y vcm_ref vdd_pin vss danaif_bias"
@@ -90,22 +88,8 @@ wrdata {name}.dat v(xp)-v(xn)
 """
     out = setup.run(_probe_deck(setup, code, narrow, vdd, injection) + control, name)
     freq, (vx,) = _read(setup, name, 1)
-    x_dc = (_printed(out, "v(xp)"), _printed(out, "v(xn)"))
+    x_dc = (spice.value(out, "v(xp)"), spice.value(out, "v(xn)"))
     return freq, 1 / vx, x_dc
-
-
-def _printed(out, name):
-    found = [float(word) for word in _after(out, name)]
-    if len(found) != 1:
-        raise MeasurementError(f"expected one printed value of {name}, found {len(found)}")
-    return found[0]
-
-
-def _after(out, name):
-    for line in out.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == name and words[1] == "=":
-            yield words[2]
 
 
 def supply_to_x(setup, code):
@@ -185,7 +169,7 @@ wrdata {name}.dat v(outp)-v(outn) (v(outp)+v(outn))/2
 """
     out = setup.run(deck + control, name)
     freq, (differential, common) = _read(setup, name, 2)
-    level = (_printed(out, "v(outp)") + _printed(out, "v(outn)")) / 2
+    level = (spice.value(out, "v(outp)") + spice.value(out, "v(outn)")) / 2
     return freq, differential, common, level
 
 
@@ -196,12 +180,6 @@ def _at(freq, values, f):
 
 def _signed(value):
     return math.copysign(abs(value), value.real)
-
-
-def supplies(vdd):
-    low, high = SUPPLY_RANGE
-    steps = [round(vdd + delta, 3) for delta in (-PUSH_STEP, 0.0, PUSH_STEP)]
-    return [v for v in steps if low - 1e-9 <= v <= high + 1e-9]
 
 
 def _mode(setup, code, narrow):
@@ -268,7 +246,7 @@ def extract(setup, code, full=True):
 
         # centre against supply from the tank alone
         resonance = {vdd: section.fit_tank(*admittance(setup, code, True, vdd)[:2]).resonance
-                     for vdd in supplies(setup.vdd)}
+                     for vdd in [setup.vdd, *pushing_supplies(setup.vdd)]}
         push = section.pushing(resonance)
     wide = modes.get("wide", narrow)["section"]
 

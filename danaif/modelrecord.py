@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from danaif import kit, measure, model, trim
-from danaif.filterbench import Setup, ac_response, centre, trimmed_code
+from danaif.filterbench import Setup, ac_response, centre, pushing_supplies, trimmed_code
 
 CORNERS = list(kit.CORNERS)
 CHECKED_CODES = (0, 31)
@@ -97,9 +97,7 @@ def response_point(corner, out, extracted):
 
     # supply stepped inside the range: the centre through the model's pushing term
     shifted = {}
-    for vdd in model.supplies(setup.vdd):
-        if vdd == setup.vdd:
-            continue
+    for vdd in pushing_supplies(setup.vdd):
         freq, h = model.model_response(setup, parameters, True, name=f"model_{vdd:.2f}", vdd=vdd)
         f_model = measure.peak(freq, h)[0]
         shifted[vdd] = (f_model, centre(setup, code, vdd))

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from danaif import model, section
+from danaif import model, section, spice
 from danaif.measure import MeasurementError
+from danaif.spice import SimulationError
 from danaif.section import Tank
 
 FREQ = np.linspace(200e6, 800e6, 601)
@@ -106,13 +107,13 @@ def test_response_refuses_a_short_sweep():
         section.response(NARROW, short, flat(1.0))
 
 
-def test_printed_values_are_read_once():
+def test_printed_operating_point_is_read():
     out = "v(xp) = 8.812000e-01\nv(xn) = 8.811000e-01\n"
-    assert model._printed(out, "v(xn)") == pytest.approx(0.8811)
-    with pytest.raises(MeasurementError):
-        model._printed(out, "v(yp)")
-    with pytest.raises(ValueError):
-        model._printed("v(xp) = garbled\n", "v(xp)")
+    assert spice.value(out, "v(xn)") == pytest.approx(0.8811)
+    with pytest.raises(SimulationError):
+        spice.value(out, "v(yp)")
+    with pytest.raises(SimulationError):
+        spice.value("v(xp) = garbled\n", "v(xp)")
 
 
 def test_model_card_names_every_parameter():
