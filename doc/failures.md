@@ -237,6 +237,15 @@ whole filter meets every row at those points (ac, step, cmfb and start-up benche
 of `make trimsweep`, whose steps stay at or under 3.43%. The bench's limits are kept, and the
 misses are listed here rather than loosened.
 
+## Model block runs short of the trim range
+
+The model's block runs first swept 200 to 800 MHz, which covers every trimmed centre. The first
+`make modeltrim` stopped at ss_hot, code 0, where the tank resonates near 195 MHz and the
+section's grid (40% either side of the resonance) reached down to 140 MHz, outside the
+transconductor's sweep. `danaif/section.py` refuses to extrapolate, so the run failed rather than
+guess. The block runs now sweep 100 MHz to 1.2 GHz in 1 MHz steps, which covers 195 to 733 MHz
+at every corner and code. The model bench's figures at tt were unchanged to the printed digit.
+
 ## Local runs without the kit's ngspice behaviour
 
 The make targets that run ngspice outside signoff (`make trimsweep`, `make response`, the
