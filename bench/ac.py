@@ -3,23 +3,22 @@
 import sys
 
 from danaif import measure
-from danaif.filterbench import (SUPPLY_RANGE, Setup, ac_response, centre, pushing_supplies,
-                                trimmed_code)
+from danaif.filterbench import SUPPLY_RANGE, Filter, Setup, pushing_supplies, trim_search
 
 
 def main(setup=None):
     setup = setup or Setup.pick()
-    code, f0_search = trimmed_code(setup)
+    with Filter(setup, name="ac") as bench:
+        code, _, (freq, narrow) = trim_search(bench)
+        f0, gain_narrow = measure.peak(freq, narrow)
+        bw_narrow = measure.bandwidth(freq, narrow)
 
-    freq, narrow = ac_response(setup, code, True)
-    f0, gain_narrow = measure.peak(freq, narrow)
-    bw_narrow = measure.bandwidth(freq, narrow)
+        freq, wide = bench.ac(code, False)
+        _, gain_wide = measure.peak(freq, wide)
+        bw_wide = measure.bandwidth(freq, wide)
 
-    freq, wide = ac_response(setup, code, False)
-    _, gain_wide = measure.peak(freq, wide)
-    bw_wide = measure.bandwidth(freq, wide)
-
-    shifts = [abs(centre(setup, code, vdd) - f0) for vdd in pushing_supplies(setup.vdd)]
+        shifts = [abs(measure.peak(*bench.ac(code, True, vdd))[0] - f0)
+                  for vdd in pushing_supplies(setup.vdd)]
     if not shifts:
         raise RuntimeError(f"no supply step inside {SUPPLY_RANGE} from {setup.vdd} V")
 

@@ -3,38 +3,34 @@
 import sys
 
 from danaif import measure
-from danaif.filterbench import Setup, ac_response, circuit, trimmed_code
+from danaif.filterbench import Filter, Setup, trim_search
+
+SAVED = ("v(outp)", "v(outn)", "v(vdd)")
 
 
-def supply_transfer(setup, code):
+def session(setup):
+    return Filter(setup, supply=f"dc {setup.vdd} ac 0", saved=SAVED, name="mismatch")
+
+
+def supply_transfer(bench, code):
     """Frequency and v(outp,outn)/v(vdd) with the inputs quiet and the supply driven."""
-    control = """
-.control
-set num_threads=1
-ac dec 40 1meg 1g
-wrdata supply.dat (v(outp)-v(outn))/v(vdd)
-.endc
-.end
-"""
-    quiet = "Vsp sp vss 0\nVsn sn vss 0"
-    deck = circuit(setup, code, True, source=quiet, supply=f"dc {setup.vdd} ac 1")
-    setup.run(deck + control, "supply")
-    freq, (transfer,) = measure.read_wrdata(setup.workdir / "supply.dat", 1, complex=True)
-    return freq, transfer
-
-
-def rejection(setup, code):
-    return measure.rejection_db(*supply_transfer(setup, code))
+    bench.command("alter vsp acmag = 0", "alter vsn acmag = 0", "alter vdd acmag = 1")
+    try:
+        return bench.ac(code, True, start=1e6, stop=1e9, points=40,
+                        vector="(v(outp)-v(outn))/v(vdd)", name="supply")
+    finally:
+        bench.command("alter vsp acmag = 0.5", "alter vsn acmag = -0.5", "alter vdd acmag = 0")
 
 
 def main():
     setup = Setup.pick()
-    code, _ = trimmed_code(setup)
-    freq, narrow = ac_response(setup, code, True)
+    with session(setup) as bench:
+        code, _, (freq, narrow) = trim_search(bench)
+        rejection = measure.rejection_db(*supply_transfer(bench, code))
     print(f"trim_code = {code}")
     print(f"f0_mhz = {measure.peak(freq, narrow)[0] / 1e6:.4f}")
     print(f"bw_narrow_mhz = {measure.bandwidth(freq, narrow) / 1e6:.4f}")
-    print(f"rejection_db = {rejection(setup, code):.4f}")
+    print(f"rejection_db = {rejection:.4f}")
     return 0
 
 

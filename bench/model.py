@@ -3,17 +3,19 @@
 import sys
 
 from danaif import measure, model
-from danaif.filterbench import Setup, ac_response, trimmed_code
+from danaif.filterbench import Filter, Setup, trim_search
 
 
 def main():
     setup = Setup.pick()
-    code, _ = trimmed_code(setup)
+    with Filter(setup, name="filter") as bench:
+        code, _, narrow = trim_search(bench)
+        responses = {True: narrow, False: bench.ac(code, False)}
     parameters, figures = model.extract(setup, code)
 
     printed = {"trim_code": code}
     for narrow, mode in ((True, "narrow"), (False, "wide")):
-        freq, h = ac_response(setup, code, narrow)
+        freq, h = responses[narrow]
         f0, gain = measure.peak(freq, h)
         printed[f"f0_{mode}_mhz"] = f0 / 1e6
         printed[f"bw_{mode}_mhz"] = measure.bandwidth(freq, h) / 1e6

@@ -3,13 +3,12 @@
 import sys
 
 from danaif import measure
-from danaif.filterbench import Setup, centre, circuit, trimmed_code
+from danaif.filterbench import Setup, circuit, trimmed_code
 
 
 def main():
     setup = Setup.pick()
-    code, _ = trimmed_code(setup)
-    f0 = centre(setup, code)
+    code, f0 = trimmed_code(setup)
 
     # One differential source so that .noise has a single input; its legs are noiseless.
     source = "Vin sp sn dc 0 ac 1\nVcm sn vss 0"

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from danaif import measure
-from danaif.filterbench import Setup, circuit, trimmed_code
+from danaif.filterbench import Filter, Setup, trim_search
 
 IREF = 20e-6
 SETTLE = 20e-9
@@ -14,19 +14,10 @@ WINDOW = 60e-9
 
 def main():
     setup = Setup.pick()
-    code, _ = trimmed_code(setup)
     stop = SETTLE + WINDOW
-    control = f"""
-.control
-set num_threads=1
-save i(vidd)
-tran 20p {stop:g} 0 20p
-wrdata power.dat i(vidd)
-.endc
-.end
-"""
-    setup.run(circuit(setup, code, True, source="Vsp sp vss 0\nVsn sn vss 0") + control, "power")
-    time, (current,) = measure.read_wrdata(setup.workdir / "power.dat", 1)
+    with Filter(setup, saved=("v(outp)", "v(outn)", "i(vidd)"), name="power") as bench:
+        code, _, _ = trim_search(bench)
+        time, (current,) = bench.tran(code, 20e-12, stop, "power", vectors=("i(vidd)",))
     pick = time >= SETTLE
     if time[-1] - time[pick][0] < 50e-9:
         raise RuntimeError("power window shorter than 50 ns")

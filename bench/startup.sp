@@ -32,12 +32,17 @@ Xdut inp inn outp outn narrow trim4 trim3 trim2 trim1 trim0 iref vdd vss danaif
 Clp outp vss 0.5p
 Cln outn vss 0.5p
 
+* KLU, as in the Python benches, for half the time a point
+.option klu
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.yp) v(xdut.yn) v(xdut.vcm_ref)
 
 * code 0
-tran 50p 3u 0 50p
+* A 200 ps step still gives 12 points a period of a tank ringing at 400 MHz, and moves the
+* figure by under 0.1 uV against 50 ps.
+tran 200p 3u 0 200p
 let window = (time ge 2.9u) & (time le 3.0u)
 let diff_mv = 1000 * vecmax(abs(v(outp) - v(outn)) * window)
 let cmx_mv = 1000 * vecmax(abs((v(xdut.xp) + v(xdut.xn)) / 2 - v(xdut.vcm_ref)) * window)
@@ -58,7 +63,7 @@ alterparam b2=1
 alterparam b1=1
 alterparam b0=1
 reset
-tran 50p 3u 0 50p
+tran 200p 3u 0 200p
 let window = (time ge 2.9u) & (time le 3.0u)
 let diff_mv = 1000 * vecmax(abs(v(outp) - v(outn)) * window)
 let cmx_mv = 1000 * vecmax(abs((v(xdut.xp) + v(xdut.xn)) / 2 - v(xdut.vcm_ref)) * window)

@@ -3,21 +3,26 @@
 import sys
 
 from danaif import measure
-from danaif.filterbench import Setup, differential_transient, sine_legs, trimmed_code
+from danaif.filterbench import Filter, Setup, sine_legs, trim_search
 
 WANTED = (401.5e6, -60.0)
 INTERFERER = (300e6, -40.0)
 SETTLE = 100e-9
 WINDOW = 220e-9
 
+# 10 ps is 250 points a period at 401.5 MHz. Against 5 ps it moves the selectivity by under
+# 0.003 dB at tt and ss_hot (doc/ci_time.md), at half the cost. At 20 ps the tank's numerical
+# detuning already moved it by 0.014 dB at ss_hot.
+STEP = 10e-12
+
 
 def main(setup=None):
     setup = setup or Setup.pick()
-    code, _ = trimmed_code(setup)
-
     tones = [(f, measure.dbm_to_vpeak(dbm)) for f, dbm in (WANTED, INTERFERER)]
     stop = SETTLE + WINDOW
-    time, vout = differential_transient(setup, code, sine_legs(tones), stop, 5e-12, "tone")
+    with Filter(setup, source=sine_legs(tones, ac=True), name="tone") as bench:
+        code, _, _ = trim_search(bench)
+        time, (vout,) = bench.tran(code, STEP, stop, "tone")
 
     gains = []
     for f, amplitude in tones:

@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 from bench import mismatch, step  # noqa: E402
 from danaif import kit, measure, trim
 from records import trimsweep  # noqa: E402
-from danaif.filterbench import ROOT, Setup, ac_response, trimmed_code  # noqa: E402
+from danaif.filterbench import ROOT, Setup, ac_response, trim_search, trimmed_code  # noqa: E402
 
 OUT = ROOT / "build" / "datasheet"
 DOC = ROOT / "doc"
@@ -55,16 +55,18 @@ def trim_task(corner, code):
 
 def step_task(corner):
     setup = Setup.local(corner, OUT / "step" / corner, extracted=True)
-    code, _ = trimmed_code(setup)
-    time, vout = step.response(setup, code)
+    with step.session(setup) as bench:
+        code, _, _ = trim_search(bench)
+        time, vout = step.response(bench, code)
     return code, time, vout, measure.decay(time, vout, step.EDGE)
 
 
 def rejection_task(seed):
     setup = Setup.local("tt", OUT / "psrr" / f"seed{seed}", mismatch=True, seed=seed, extracted=True)
-    code, _ = trimmed_code(setup)
-    centre, bandwidth, _ = figures(*ac_response(setup, code, True))
-    freq, transfer = mismatch.supply_transfer(setup, code)
+    with mismatch.session(setup) as bench:
+        code, _, narrow = trim_search(bench)
+        freq, transfer = mismatch.supply_transfer(bench, code)
+    centre, bandwidth, _ = figures(*narrow)
     return code, centre, bandwidth, freq, transfer, measure.rejection_db(freq, transfer)
 
 

@@ -175,7 +175,8 @@ def code_figures(setup, label):
         freq, response = ac_response(setup, code, True)
         figures = {"bw_narrow_mhz": measure.bandwidth(freq, response) / 1e6}
     figures["code"] = code
-    figures["decay"] = step.decay(setup, code)
+    with step.session(setup) as bench:
+        figures["decay"] = step.decay(bench, code)
     return figures
 
 

@@ -158,13 +158,19 @@ span and the largest step of each corner (`doc/trimsweep.md`): the span is 2.347
 | `noise`, `p1db` | `bench/noise.py`, `bench/p1db.py` | Stretch rows at tt |
 | `core_cap` | `bench/core_cap.py` | Node capacitance of the drawn core alone (configuration `signoff/danaif_core.toml`) |
 
+Every bench that searches the trim keeps one ngspice process in pipe mode for all of its
+analyses (`Filter` in `danaif/filterbench.py`, on `Session` in `danaif/spice.py`), so the
+netlist and the kit's models are parsed once a run. The trim and mode pins are driven through
+their 1 kohm from controlled sources on vdd that the session switches, and each analysis still
+starts from its own operating point.
+
 The Python code that finds the centre, bandwidth (with the rule that a rising phase through
 the centre means an unstable tank), rejection, decay, tone gains, phase margin, loop crossover
 and compression is in `danaif/measure.py`, the trim search in `danaif/trim.py`, and the fit of
 the tank's admittance and the model's section in `danaif/section.py`. All have tests in `tests/`,
 with inputs written here in `tests/cases/`. The planted faults are patches in `tests/faults/`,
-applied to a copy by `signoff`: the error amplifier's inputs swapped (caught by row startup),
-the input coupling capacitors drawn a tenth as wide, which drops the model's gain with the
+applied to a copy by `signoff`: the error amplifier's inputs swapped, which latches both loops
+so that no loop gain reaches 1 (caught by row cm_stability), the input coupling capacitors drawn a tenth as wide, which drops the model's gain with the
 filter's (caught by row gain_wide), and the negative resistor's quad wired as two diodes (caught
 by LVS).
 
