@@ -16,10 +16,10 @@ with the limits of its rows. Points: ss_cold_1v98 (ss, 1.98 V, -40 C, passives h
 
 | Crossing | Figures |
 |---|---|
-| ss_cold_1v98 | trim_code 13, decay_trim 0.0099, decay_code0 0.00899, decay_code31 0.01842 |
+| ss_cold_1v98 | trim_code 13, decay_trim 0.0099, decay_code0 0.00899, decay_code31 0.01844 |
 | ff_hot_1v62 | trim_code 19, decay_trim 0.00859, decay_code0 0.01358, decay_code31 0.00259 |
-| ss_hot_passives_low | trim_code 20, decay_trim 0.00876, decay_code0 0.01546, decay_code31 0.00251 |
-| ff_cold_passives_high | trim_code 12, decay_trim 0.00664, decay_code0 0.00798, decay_code31 0.01365 |
+| ss_hot_passives_low | trim_code 20, decay_trim 0.00877, decay_code0 0.01546, decay_code31 0.00251 |
+| ff_cold_passives_high | trim_code 12, decay_trim 0.00664, decay_code0 0.00798, decay_code31 0.01364 |
 
 ## cmfb
 
@@ -34,10 +34,10 @@ with the limits of its rows. Points: ss_cold_1v98 (ss, 1.98 V, -40 C, passives h
 
 | Crossing | Figures |
 |---|---|
-| ss_cold_1v98 | error_mv 8.74314 |
+| ss_cold_1v98 | error_mv 8.74301 |
 | ff_hot_1v62 | error_mv 13.3839 |
-| ss_hot_passives_low | error_mv 11.113 |
-| ff_cold_passives_high | error_mv 10.7442 |
+| ss_hot_passives_low | error_mv 11.1131 |
+| ff_cold_passives_high | error_mv 10.744 |
 
 ## bias
 

@@ -1,6 +1,6 @@
 # Gate resistance runs
 
-Made by `python3 -m records.gateres --jobs 4` on `build/extracted/danaif_core.spice`, with the gate resistance of `build/gds/danaif_core_gateres.json`.
+Made by `python3 -m records.gateres --jobs 3` on `build/extracted/danaif_core.spice`, with the gate resistance of `build/gds/danaif_core_gateres.json`.
 
 The kit's MOS models carry no gate resistance and the extraction is C only, so the signed-off runs see ideal gates. Here we copy the extracted core and move the gate of every extracted finger of each listed device to a node of its own, fed from the gate net through one resistor of the scale times the device's computed value (scale 0 adds none). Each corner is trimmed again on its own netlist, and the ac and step benches run in narrow mode at codes 0, trimmed, 31, scales 0, 1, 2 and corners tt, ss_cold, ss_hot, ff_cold, ff_hot.
 
@@ -58,13 +58,13 @@ The kit's MOS models carry no gate resistance and the extraction is C only, so t
 | ss_hot | 2 | 31 | 62.191 | 0.0032 |
 | ff_cold | 0 | 0 | 29.965 | 0.0088 |
 | ff_cold | 0 | 10 | 30.198 | 0.0091 |
-| ff_cold | 0 | 31 | 22.582 | 0.0301 |
-| ff_cold | 1 | 0 | 29.812 | 0.0090 |
+| ff_cold | 0 | 31 | 22.582 | 0.0303 |
+| ff_cold | 1 | 0 | 29.812 | 0.0091 |
 | ff_cold | 1 | 10 | 29.899 | 0.0095 |
-| ff_cold | 1 | 31 | 21.606 | 0.0352 |
+| ff_cold | 1 | 31 | 21.606 | 0.0355 |
 | ff_cold | 2 | 0 | 29.659 | 0.0093 |
 | ff_cold | 2 | 10 | 29.599 | 0.0099 |
-| ff_cold | 2 | 31 | 20.586 | 0.0413 |
+| ff_cold | 2 | 31 | 20.586 | 0.0416 |
 | ff_hot | 0 | 0 | 25.892 | 0.0149 |
 | ff_hot | 0 | 18 | 25.274 | 0.0185 |
 | ff_hot | 0 | 31 | 22.940 | 0.0256 |
@@ -107,12 +107,12 @@ Every row of the specification must hold with twice the computed gate resistance
 | gain_narrow_db at the trimmed code, scale 2: at least 3 dB | met | 18.23 to 20.98 dB |
 | gain_wide_db at the trimmed code, scale 2: at least 3 dB | met | 6.618 to 7.316 dB |
 | push_mhz at the trimmed code, scale 2: at most 4 MHz | met | 1.699 to 3.528 MHz |
-| step decay at codes 0, trimmed and 31, scale 2: at most 0.5 | met | 0.003229 to 0.04131 |
-| step decay at code 31, scale 2: at most 0.25 | met | 0.003229 to 0.04131 |
+| step decay at codes 0, trimmed and 31, scale 2: at most 0.5 | met | 0.003228 to 0.04161 |
+| step decay at code 31, scale 2: at most 0.25 | met | 0.003228 to 0.04161 |
 | narrow bandwidth at scale 1 against scale 0, at each code: moved at most 5% | met | -4.321 to -0.2744% |
-| step decay at code 31 at scale 1 against scale 0: moved at most 0.05 | met | -1.99e-05 to 0.005179 |
+| step decay at code 31 at scale 1 against scale 0: moved at most 0.05 | met | -1.992e-05 to 0.005194 |
 
-The worst decay at code 31 with twice the computed value is 0.0413 (ff_cold).
+The worst decay at code 31 with twice the computed value is 0.0416 (ff_cold).
 
 ## Printed output
 
@@ -156,15 +156,15 @@ gateres ss_hot 31 2 bw_narrow_mhz=62.191 decay=0.0032
 gateres ff_cold 0 0 bw_narrow_mhz=29.965 decay=0.0088
 gateres ff_cold 10 0 bw_narrow_mhz=30.198 decay=0.0091
 gateres ff_cold 10 0 f0_mhz=406.669 bw_wide_mhz=129.497 gain_narrow_db=19.251 gain_wide_db=6.858 push_mhz=1.694
-gateres ff_cold 31 0 bw_narrow_mhz=22.582 decay=0.0301
-gateres ff_cold 0 1 bw_narrow_mhz=29.812 decay=0.0090
+gateres ff_cold 31 0 bw_narrow_mhz=22.582 decay=0.0303
+gateres ff_cold 0 1 bw_narrow_mhz=29.812 decay=0.0091
 gateres ff_cold 10 1 bw_narrow_mhz=29.899 decay=0.0095
 gateres ff_cold 10 1 f0_mhz=406.652 bw_wide_mhz=129.189 gain_narrow_db=19.337 gain_wide_db=6.879 push_mhz=1.696
-gateres ff_cold 31 1 bw_narrow_mhz=21.606 decay=0.0352
+gateres ff_cold 31 1 bw_narrow_mhz=21.606 decay=0.0355
 gateres ff_cold 0 2 bw_narrow_mhz=29.659 decay=0.0093
 gateres ff_cold 10 2 bw_narrow_mhz=29.599 decay=0.0099
 gateres ff_cold 10 2 f0_mhz=406.635 bw_wide_mhz=128.881 gain_narrow_db=19.423 gain_wide_db=6.900 push_mhz=1.699
-gateres ff_cold 31 2 bw_narrow_mhz=20.586 decay=0.0413
+gateres ff_cold 31 2 bw_narrow_mhz=20.586 decay=0.0416
 gateres ff_hot 0 0 bw_narrow_mhz=25.892 decay=0.0149
 gateres ff_hot 18 0 bw_narrow_mhz=25.274 decay=0.0185
 gateres ff_hot 18 0 f0_mhz=400.856 bw_wide_mhz=122.587 gain_narrow_db=20.785 gain_wide_db=7.274 push_mhz=1.836
@@ -183,9 +183,9 @@ gateres rule bw_wide_mhz at the trimmed code, scale 2: at least 100 MHz: met (12
 gateres rule gain_narrow_db at the trimmed code, scale 2: at least 3 dB: met (18.23 to 20.98 dB)
 gateres rule gain_wide_db at the trimmed code, scale 2: at least 3 dB: met (6.618 to 7.316 dB)
 gateres rule push_mhz at the trimmed code, scale 2: at most 4 MHz: met (1.699 to 3.528 MHz)
-gateres rule step decay at codes 0, trimmed and 31, scale 2: at most 0.5: met (0.003229 to 0.04131)
-gateres rule step decay at code 31, scale 2: at most 0.25: met (0.003229 to 0.04131)
+gateres rule step decay at codes 0, trimmed and 31, scale 2: at most 0.5: met (0.003228 to 0.04161)
+gateres rule step decay at code 31, scale 2: at most 0.25: met (0.003228 to 0.04161)
 gateres rule narrow bandwidth at scale 1 against scale 0, at each code: moved at most 5%: met (-4.321 to -0.2744%)
-gateres rule step decay at code 31 at scale 1 against scale 0: moved at most 0.05: met (-1.99e-05 to 0.005179)
-gateres worst decay_code31 scale 2 = 0.0413 (ff_cold)
+gateres rule step decay at code 31 at scale 1 against scale 0: moved at most 0.05: met (-1.992e-05 to 0.005194)
+gateres worst decay_code31 scale 2 = 0.0416 (ff_cold)
 ```
