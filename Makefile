@@ -4,7 +4,7 @@ CONFIG := signoff/danaif.toml
 CORE_CONFIG := signoff/danaif_core.toml
 REQUIREMENTS := build/.requirements
 
-.PHONY: all check test model signoff gmid sizing trimsweep qbudget cmbudget cmmismatch startplot response crossings gateres modechange modeltrim modelresponse datasheet layout extract layout-plot clean
+.PHONY: all check test model signoff gmid sizing trimsweep qbudget cmbudget cmmismatch startplot response crossings gateres modechange oppoints modeltrim modelresponse datasheet layout extract layout-plot clean
 
 all: check
 
@@ -67,6 +67,9 @@ gateres: extract
 
 modechange: extract
 	$(PYTHON) -m records.modechange
+
+oppoints: extract
+	$(PYTHON) -m records.oppoints
 
 # records through the Verilog-A model, too long for CI
 modeltrim: extract model

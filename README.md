@@ -200,6 +200,7 @@ by LVS).
 | `make crossings` | The ac, step, cmfb and start-up benches and the bias block's bench at the four crossings of the specification's ranges, extracted core (`doc/crossings.md`) |
 | `make gateres` | The ac and step benches at the five corners, codes 0, trimmed and 31, on the extracted core with none, once and twice the computed gate resistance of `doc/gate_resistance.md` at the gate of each device in that table (`doc/gate_resistance_runs.md`) |
 | `make modechange` | The `narrow` pin toggled both ways at the five corners, codes 0 and 31, extracted core, with the common-mode excursion, the settling time to 3 mV and the decay of a kick after each change (`doc/modechange.md`) |
+| `make oppoints` | A search of the whole filter for a second operating point at the five corners, extracted core: the supply swept up and down at every code, gmin against source stepping, ramps, forced loop nodes, a droop and code changes on the running filter, each against the normal point at the end of a 1 us ramp (`doc/oppoints.md`) |
 | `make trimsweep` | Centre at all 32 trim codes and every corner on the extracted core, with the step between codes (`doc/trimsweep.md`). Without `--extracted` the module runs the schematic core (`python3 -m records.trimsweep --doc doc/trimsweep_schematic.md`) |
 | `make model` | Compiles `model/danaif_bpf.va` into `build/model/danaif_bpf.osdi` |
 | `make modeltrim` | Centre at all 32 codes and every corner through the model, each code from its own block runs, against the whole transistor filter at three codes (`doc/model_trim.md`) |
@@ -221,6 +222,9 @@ Every open item is listed in `signoff/pending`, which CI prints:
 - `replica_cascode_headroom`, the plan's rule of 50 mV over Vdsat missed by the replica cascodes
   XMRXC and XMRYC (`doc/cmbudget.md`, schematic core), with three tries in `doc/failures.md`;
 - `bias_bench_limits`, three limits of the bias block's own bench (`bench/bias_law.py`) missed
-  since `vcm_ref` was lifted for the loss tail's headroom.
+  since `vcm_ref` was lifted for the loss tail's headroom;
+- `oppoints_low_supply`: `make oppoints` finds one operating point inside 1.62 to 1.98 V from
+  every start, but below 1.31 V the y common-mode loop holds two states at tt, ss_cold and
+  ff_cold, and source stepping alone stops at 200 of its 480 points, so the record exits 1.
 
 No locked row of the specification is missed.

@@ -556,3 +556,32 @@ the wrong way. The noise attempt took p1db to -49.00 dBm, and this one took the 
 tolerates more loss of Q. Both rows together ask for about 23 dB more range between the noise
 floor and the compression point (4.7 dB of noise and 18.7 dB of compression), and that range is
 set by the tank's current, not by the input stage.
+
+## Two common-mode states below the supply range
+
+`make oppoints` (`doc/oppoints.md`, extracted core) sweeps the supply from 0 to 1.98 V and back
+at every code and corner. Inside the supply range the two sweeps agree to 0.00 mV, every start,
+forced node, droop and code change ends within 0.01 mV of the normal point, and gmin stepping
+agrees with the sweep to 0.01 mV. Below 1.62 V the sweeps part at tt (25 codes, 0.88 to 1.18 V of
+supply), ss_cold (every code, 0.61 to 1.31 V) and ff_cold (every code, 1.03 to 1.30 V), by up to
+826 mV on the y error amplifier's output. The hot corners show none.
+
+The loop is the y common-mode loop, with x pulled along through the x-y ring. At ss_cold, code
+31, 1.2 V the up sweep has the y amplifier's output at 0.010 V, `ctly` at 0.615 V and the y common
+mode at 1.113 V, and the down sweep 0.822 V, 0.075 V and 0.641 V, with the x common mode at 0.719
+and 1.011 V. The amplifier's output sits at the bottom of its swing on one branch and high on
+the other, so the loop holds the end that it came from. Both branches
+merge by 1.31 V, 0.31 V under the lowest supply, and the droop to 1.2 V at ss_cold and ff_hot,
+which passes through the band, comes back to the normal point. A 30 us run at ss_cold, code 0,
+held at 1.227 V did not settle (the y common mode still moved by 370 mV), so inside the band the
+y loop is not stable either.
+
+The same band stops source stepping alone, which raises the supply and `iref` together and
+cannot pass the fold: 41 of 96 points at tt, 73 at ss_cold and 86 at ff_cold, some of them at the
+supply where the up sweep jumps (ss_cold, code 31, 1.312 V) and some near 0.04 V, which the fold
+does not explain. Where it converged it agrees with gmin stepping to 0.03 mV. Higher iteration
+limits took ff_cold from 10 to 17 points of 33 in a side run. So the record exits 1 with these
+points listed as failed. The filter is not specified below 1.62 V and no row is missed, but the
+case is listed in `signoff/pending` until the y loop is given a defined state at low supply (for
+example a clamp that holds `ctly` while the amplifier has no headroom) and source stepping
+completes.
