@@ -85,6 +85,13 @@ runs the unit tests of the measurement, trim and model-extraction code, draws th
 run` on `signoff/danaif_core.toml` and on `signoff/danaif.toml`, and prints `signoff/pending`.
 The datasheet, `doc/datasheet.md`, is the document for users of the IP.
 
+CI may run on a machine of two cores within 120 minutes, so its cost is counted in CPU time.
+`.ci/run` ends with bash's `times`, whose second line is the user and system time of everything
+that it ran. On a fresh clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), it
+took CI_WALL minutes of wall time and CI_MINUTES core-minutes, against 163 core-minutes before
+the benches kept one ngspice session a run (`doc/ci_time.md`, which also gives each bench's CPU
+seconds before and after at tt and ss_hot).
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -169,8 +176,9 @@ the centre means an unstable tank), rejection, decay, tone gains, phase margin, 
 and compression is in `danaif/measure.py`, the trim search in `danaif/trim.py`, and the fit of
 the tank's admittance and the model's section in `danaif/section.py`. All have tests in `tests/`,
 with inputs written here in `tests/cases/`. The planted faults are patches in `tests/faults/`,
-applied to a copy by `signoff`: the error amplifier's inputs swapped, which latches both loops
-so that no loop gain reaches 1 (caught by row cm_stability), the input coupling capacitors drawn a tenth as wide, which drops the model's gain with the
+applied to a copy by `signoff`: the error amplifier's compensation capacitor at a tenth of its
+area, which moves the loops' crossover near the tank nodes' common-mode poles (caught by row
+cm_stability), the input coupling capacitors drawn a tenth as wide, which drops the model's gain with the
 filter's (caught by row gain_wide), and the negative resistor's quad wired as two diodes (caught
 by LVS).
 

@@ -585,3 +585,17 @@ points listed as failed. The filter is not specified below 1.62 V and no row is 
 case is listed in `signoff/pending` until the y loop is given a defined state at low supply (for
 example a clamp that holds `ctly` while the amplifier has no headroom) and source stepping
 completes.
+
+## Common-mode fault without a figure to fail
+
+The planted common-mode fault swapped the error amplifier's inputs and was aimed at the start-up
+row, which ran that bench again at all five corners. Aimed at the stability row instead, which is
+a quarter of the cost, it was not caught: with the wrong sign both loops latch at a rail, the
+double injection then sees a loop gain of 0.001 to 0.002 at 10 Hz, and the bench stops with no
+crossover to judge at every corner (`signoff run`, two cores). signoff counts a row that gives no
+value as an error, not as a row that went from pass to fail. A loop gain that never reaches 1
+gives no phase margin to quote, so the bench keeps refusing it. The fault aimed at the stability
+row is now a slip that leaves the loop working: the compensation capacitor at a tenth of its
+area (`tests/faults/cmfb_compensation_small.patch`), which takes the least phase margin to 13.6
+degrees at tt, 6.5 at ff_hot and 34.8 at ss_cold (`signoff sim signoff/danaif.toml cmfb` on the
+patched copy). A swapped loop is still what the start-up row would show, as it did before.
