@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work by reading it against the specification, again
-after the first transistor-level cut, and a third time on the drawn and signed-off filter (rows
-R3-1 to R3-13). Each row keeps the failing case, its severity, the fix (or the reason for none)
+after the first transistor-level cut, a third time on the drawn and signed-off filter (rows
+R3-1 to R3-13), and a fourth time on the core redrawn for gate resistance (rows R4-1 to R4-9). Each row keeps the failing case, its severity, the fix (or the reason for none)
 and what covers it now. "Not covered yet" means that no bench or run of the
 project shows the case today.
 
@@ -111,8 +111,9 @@ project shows the case today.
    * - DR11
      - A 3 us start-up run at a 5 ps step takes 600k points.
      - Minor (CI time)
-     - 50 ps maximum step for start-up, 5 ps only in the tone and step windows.
-     - CI time printed by ``.ci/run``
+     - The start-up transients run at a 200 ps maximum step, the tone and step transients at
+       10 ps (R4-1).
+     - CI time printed by ``.ci/run``; ``doc/ci_time.md``
    * - R2-1
      - At tt each side carries about 0.6 mA at x and 0.25 mA at y. Even with perfect loads the
        untracked loss needs an NMOS gm/gds near 280 to stay under 40 uS, and it grows by half
@@ -303,3 +304,82 @@ project shows the case today.
      - The finger ends are joined by poly bars with as many contacts as fit, and the table counts
        the contacts, vias and met2 strap on the gate path as well as the poly.
      - ``doc/gate_resistance.md``; ``make gateres`` (``doc/gate_resistance_runs.md``)
+   * - R4-1
+     - CI cost 163 core-minutes, so a two-core machine needed about 82 of CI's 120 minutes, and
+       the fourth-order configuration would bring the sum near 420. Mismatch took 29% of the
+       bench time, start-up 22%, tone 20% and step 17%, and the fault aimed at ``startup`` ran
+       that bench again at five corners.
+     - Blocks the fourth-order filter's landing on a small machine
+     - A bench that searches the trim keeps one ngspice process in pipe mode for all of its
+       analyses, so the netlist and the kit's models are parsed once a run, and the trimmed
+       code's narrow AC run gives the bench's narrow figures. KLU in those sessions and in the
+       start-up deck. Tone and step transients at 10 ps in place of 5 ps, start-up at 200 ps in
+       place of 50 ps, the compression bench stopping at the first power compressed by 1 dB, and
+       the common-mode fault aimed at ``cm_stability`` as a compensation capacitor at a tenth of
+       its area, because swapped inputs latch the loops and leave that row no figure to fail
+       (doc/failures.md). No row, corner, sample, code or figure is
+       cut, and the figures at tt and ss_hot stay within 0.003 dB, 0.1% of a decay and 0.001 mV
+       of the start-up error of their values before (``doc/ci_time.md``).
+     - CPU time printed by ``.ci/run`` (bash's ``times``); ``doc/ci_time.md``, with each bench's
+       CPU seconds before and after at tt and ss_hot and a run pinned to two cores
+   * - R4-2
+     - A second operating point (ff_hot, code 1, 1.88 V: ``nbias`` 1.77 V, ``vcm_ref`` 0.65 V, held
+       in a 20 us transient) was found only through a pushing figure of 3620% in the bias
+       bench. The start-up row ramps the supply once, in 1 us, at each corner's own supply, and
+       nothing searched for other states.
+     - Risks startup (a filter that powers up dead)
+     - The sink under the replica cascodes' LVT diode copies ``pv`` through its own diode, which
+       ended that state (DR20). ``make oppoints`` searches the whole filter for others: the supply
+       swept up and down at every code and corner, gmin against source stepping at 1.62, 1.8 and
+       1.98 V, ramps of 10 ns, 1 us and 100 us, 17 loop nodes forced to either rail one at a time
+       and all together, a droop to 1.2 V, and code changes on the running filter. Inside 1.62 to
+       1.98 V every run ends within 0.03 mV of the normal point. Below 1.31 V the y loop holds two
+       states at tt, ss_cold and ff_cold, and source stepping alone stops at 200 of 480 points
+       (doc/failures.md, ``signoff/pending``: ``oppoints_low_supply``).
+     - ``make oppoints`` at five corners (``doc/oppoints.md``, extracted core); the test-bug patch
+       ``tests/faults/bias_sink_on_nbias.patch``, whose state the record reports at ff_hot
+       (``tests/test_oppoints.py``)
+   * - R4-3
+     - The replica cascodes XMRXC and XMRYC sit 173 to 224 mV under Vdsat at ff_hot and 27 mV
+       over it at ff_cold, codes 0 and 1, and the bias block's own bench misses three of its
+       limits. The steered loads absorb the error (share used 5.6% or more, reach 2.43 times it),
+       so no locked row is missed.
+     - Minor now; the bias serves two tanks in the fourth-order filter
+     - None yet, after three tries (doc/failures.md, "Headroom at code 31"). Once the
+       specification is built, a replica drain held by an amplifier, or a replica that needs no
+       cascode.
+     - Margins in ``make cmbudget`` (``doc/cmbudget.md``); ``signoff/pending``
+       (``replica_cascode_headroom``, ``bias_bench_limits``)
+   * - R4-7
+     - The first form of rule 6 sampled only ramps and forced starts, and would not have found a
+       state that came from a DC operating point at a code and supply that are neither ends.
+       Code changes on the running filter were not covered.
+     - Risks startup
+     - The search starts at DC: the supply swept from 0 to 1.98 V and back at every one of the 32
+       codes, continued point to point (a 2000 s transient with backward Euler and the truncation
+       control off, because ngspice's ``dc`` solves each point afresh under the kit's hsa
+       behaviour), and gmin against source stepping, each alone. The code changes 0 to 31, 31 to
+       0 and 15 to 16 run through the pins' 1 kohm with the bits 50 ns apart, in both orders.
+       Starts of the temperature mode with ``iref`` open are left for that mode.
+     - ``make oppoints`` (``doc/oppoints.md``)
+   * - R4-8
+     - A forced start could pass without forcing anything, because ngspice only warns about an
+       ``.ic`` on a node that it cannot find, ``uic`` starts every other node at 0 V under full
+       supply, and a normal point taken from ``.op`` can be the second state itself.
+     - Risks startup (false pass)
+     - Forced nodes are held by ``.ic`` without ``uic``, and a run whose forced node sits more than
+       1 mV from its value at t = 0 fails. The normal point is where a 1 us ramp from rest ends
+       once settled. The deliberate test-bug patch that puts the sink back on ``nbias`` must be
+       reported, and it is, by gmin against source stepping at 1.8 V (1470 mV apart).
+     - ``tests/test_oppoints.py`` (the patch reported at ff_hot, code 1, and the unpatched bias at
+       the same point under 10 mV, each one ngspice run of the DC part on the schematic core; the
+       forced-node check on synthetic traces)
+   * - R4-9
+     - The first budget did not close: 70 core-minutes for the second-order configurations plus
+       1.6 times that for the fourth-order filter is 182, over 180, before the tests, the layout,
+       the model compile and the new block's DRC, LVS and extraction.
+     - Risks the fourth-order filter's landing on two cores
+     - 65 core-minutes for today's whole ``.ci/run`` and 105 for what the fourth-order filter
+       adds. Today's ``.ci/run`` takes 42.4 core-minutes and 23.2 minutes pinned to two
+       cores (``doc/ci_time.md``).
+     - CPU time printed by ``.ci/run``; the run pinned to two cores in ``doc/ci_time.md``

@@ -109,10 +109,14 @@ def ci_lines(path):
         raise ValueError(f"{path}: no 'CI took' line or no output of times")
     minutes = [int(whole) + float(part) / 60 for whole, part in
                zip(times[-1][0::2], times[-1][1::2])]
-    return int(took[-1]), minutes[0] + minutes[1]
+    verdicts = re.findall(r"^(SIGNOFF \w+ \S+?):", text, re.M)
+    tests = re.findall(r"^(\d+ passed)", text, re.M)
+    if len(verdicts) != 2 or not tests:
+        raise ValueError(f"{path}: expected two signoff verdicts and a test count")
+    return int(took[-1]), minutes[0] + minutes[1], verdicts, tests[-1]
 
 
-def document(command, pairs, ci):
+def document(command, pairs, ci, base):
     text = ["# CI time", "", f"Made by `{command}`.", ""]
     text += [
         "Most of CI's time goes into ngspice, and most of that went into three things: parsing",
@@ -131,9 +135,14 @@ def document(command, pairs, ci):
         "aimed at the start-up row. No row, corner, mismatch sample, code or figure was cut.",
         "",
         "Each bench below ran through `signoff sim` at one corner, once on the benches before the",
-        "change and once after, on the same machine. CPU time is user plus system time of that",
-        "command and every process that it started. The mismatch bench ran its 16 samples. The",
-        "figures are those that each run printed, drawn core extracted, other blocks schematic.",
+        f"change (`python3 -m records.benchtime --repo CLONE --corner CORNER` on a clone of {base})",
+        "and once after (`python3 -m records.benchtime --corner CORNER`), on the same machine, two",
+        "to four benches side by side beside other work. CPU time is user plus system time of that",
+        "command and every process that it started. It grows when the machine is busy: the same",
+        "ac bench at tt took 12.4 and 18.1 s in two runs after the change, so a ratio below is",
+        "good to a few tens of percent. The mismatch bench ran its 16 samples, and the rows of tt",
+        "alone (power, noise and compression) ran at tt only. The figures are those that each run",
+        "printed, drawn core extracted, other blocks schematic.",
         "",
     ]
     for corner, (before, after) in pairs.items():
@@ -162,9 +171,12 @@ def document(command, pairs, ci):
         text.append("")
 
     if ci:
-        for label, (seconds, minutes) in ci.items():
-            text += [f"The run of `.ci/run` {label} took {seconds} s and {minutes:.1f} core-minutes "
-                     "of user and system time (the second line of `times`).", ""]
+        for label, (seconds, minutes, verdicts, tests) in ci.items():
+            text += ["## The whole of CI", "",
+                     f"The run of `.ci/run` {label} took {seconds} s and {minutes:.1f} core-minutes "
+                     f"of user and system time (the second line of `times`). Its tests ended {tests}, "
+                     f"and its sign-off runs ended {' and '.join(f'`{verdict}`' for verdict in verdicts)}.",
+                     ""]
     return text
 
 
@@ -174,6 +186,7 @@ def main(argv=None):
     parser.add_argument("--after", nargs="+", type=Path, required=True)
     parser.add_argument("--ci", nargs=2, action="append", metavar=("LABEL", "LOG"), default=[],
                         help="a .ci/run output and the words that say how it ran")
+    parser.add_argument("--base", required=True, help="the commit whose benches ran before the change")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "ci_time.md")
     args = parser.parse_args(argv)
     command = shlex.join(["python3", "-m", "records.citime", *(sys.argv[1:] if argv is None else argv)])
@@ -186,7 +199,7 @@ def main(argv=None):
     ci = {label: ci_lines(path) for label, path in args.ci}
     printed = [line for path in [*args.before, *args.after] for line in path.read_text().splitlines()
                if line.startswith("benchtime")]
-    args.doc.write_text("\n".join(document(command, pairs, ci) + closing([], printed)) + "\n")
+    args.doc.write_text("\n".join(document(command, pairs, ci, args.base) + closing([], printed)) + "\n")
     return 0
 
 

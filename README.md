@@ -24,8 +24,8 @@ inp,inn --->| gm_in  |-------->| danaif_core (drawn, extracted) |-------->| buf 
 
 ## Results
 
-Figures from one `signoff run signoff/danaif.toml` (the run of `make check`) at the five corners
-of the specification. "Extracted core" means that the drawn core was simulated from its C-only
+Figures from one `signoff run signoff/danaif.toml` (the run of `make check` in `.ci/run` on a
+fresh clone pinned to two cores) at the five corners of the specification. "Extracted core" means that the drawn core was simulated from its C-only
 extraction, with the other blocks as schematics and their estimated wire loads; rows that the
 specification judges on the schematic (pushing, psrr) are judged here on that stricter view.
 "Met" means met at every corner of the row.
@@ -42,12 +42,12 @@ specification judges on the schematic (pushing, psrr) are judged here on that st
 | pushing | ac.push_mhz | at most 4 MHz | 3.529 MHz (ss_hot) | 1.694 to 3.529 MHz | extracted core | met |
 | psrr | mismatch.rejection_db, 16 samples a corner | at least 20 dB | 32.95 dB (ff_hot, sample 13) | 32.95 to 57.47 dB | extracted core | met |
 | bw_narrow_mismatch | mismatch.bw_narrow_mhz, 16 samples a corner | 20 to 40 MHz | 36.00 MHz (ss_hot, sample 3) | 24.24 to 36.00 MHz | extracted core | met |
-| step_trim | step.decay_trim | at most 0.5 | 0.01853 (ff_hot) | 0.00511 to 0.01853 | extracted core | met |
+| step_trim | step.decay_trim | at most 0.5 | 0.01854 (ff_hot) | 0.00511 to 0.01854 | extracted core | met |
 | step_code0 | step.decay_code0 | at most 0.5 | 0.01678 (ss_hot) | 0.00743 to 0.01678 | extracted core | met |
-| step_code31 | step.decay_code31 | at most 0.5 | 0.03007 (ff_cold) | 0.00278 to 0.03007 | extracted core | met |
+| step_code31 | step.decay_code31 | at most 0.5 | 0.03034 (ff_cold) | 0.00279 to 0.03034 | extracted core | met |
 | power | power.narrow_mw | at most 10 mW | 5.988 mW (tt) |  | extracted core | met |
-| cm_stability | cmfb.pm_deg | at least 45 degrees | 69.46 deg (ff_hot) | 69.46 to 78.87 deg | extracted core | met |
-| startup | startup.error_mv | at most 30 mV | 16.40 mV (ff_hot) | 6.378 to 16.40 mV | extracted core | met |
+| cm_stability | cmfb.pm_deg | at least 45 degrees | 69.46 deg (ff_hot) | 69.46 to 78.86 deg | extracted core | met |
+| startup | startup.error_mv | at most 30 mV | 16.40 mV (ff_hot) | 6.379 to 16.40 mV | extracted core | met |
 | model_f0 | model.f0_error_pct | at most 1.5% | 0.0110% (ss_hot) | 0.0062 to 0.0110% | model against extracted core | met |
 | noise (stretch) | noise.input_nv | at most 8 nV/rtHz | 14.30 nV/rtHz (tt) | | extracted core | missed |
 | p1db (stretch) | p1db.input_dbm | at least -30 dBm | -46.87 dBm (tt) | | extracted core | missed |
@@ -88,9 +88,12 @@ The datasheet, `doc/datasheet.md`, is the document for users of the IP.
 CI may run on a machine of two cores within 120 minutes, so its cost is counted in CPU time.
 `.ci/run` ends with bash's `times`, whose second line is the user and system time of everything
 that it ran. On a fresh clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), it
-took CI_WALL minutes of wall time and CI_MINUTES core-minutes, against 163 core-minutes before
-the benches kept one ngspice session a run (`doc/ci_time.md`, which also gives each bench's CPU
-seconds before and after at tt and ss_hot).
+took 23.2 minutes of wall time and 42.4 core-minutes, against 163 core-minutes for the same
+run before the benches kept one ngspice session a run (R4-1 in `doc/design_review.rst`).
+`doc/ci_time.md` gives that run and each bench's CPU seconds before and after at tt and
+ss_hot. Against the sign-off run before that change, the largest move of a row's figure is the
+code-31 decay at ff_cold, 0.03007 to 0.03034, where code 31 rings near 735 MHz and the step
+bench's 10 ps time step (5 ps before) tells most.
 
 ## Pins
 

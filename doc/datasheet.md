@@ -58,7 +58,7 @@ trimmed on its own. The margin is the distance from the worst figure to the near
 | Narrow bandwidth under mismatch (bw_narrow_mismatch) | 20 to 40 MHz | 24.24 MHz (ff_hot, sample 12), 36.00 MHz (ss_hot, sample 3) | 26.25 to 28.51 MHz | 4.00 MHz | extracted core | `mismatch` |
 | Step decay, trimmed code (step_trim) | at most 0.5 | 0.0185 (ff_hot) | 0.0134 | 0.481 | extracted core | `step` |
 | Step decay, code 0 (step_code0) | at most 0.5 | 0.0168 (ss_hot) | 0.0132 | 0.483 | extracted core | `step` |
-| Step decay, code 31 (step_code31) | at most 0.5 | 0.0301 (ff_cold) | 0.0106 | 0.470 | extracted core | `step` |
+| Step decay, code 31 (step_code31) | at most 0.5 | 0.0303 (ff_cold) | 0.0106 | 0.470 | extracted core | `step` |
 | Power, narrow mode (power) | at most 10 mW | 5.99 mW (tt only) | 5.99 mW | 4.01 mW | extracted core | `power` |
 | Common-mode phase margin (cm_stability) | at least 45 degrees | 69.5 degrees (ff_hot) | 73.6 degrees | 24.5 degrees | extracted core | `cmfb` |
 | Start-up error (startup) | at most 30 mV | 16.40 mV (ff_hot) | 11.06 mV | 13.60 mV | extracted core | `startup` |
