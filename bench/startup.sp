@@ -41,7 +41,7 @@ save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.yp) v(xdut.yn) v(xdut.vcm_ref)
 
 * code 0
 * A 200 ps step still gives 12 points a period of a tank ringing at 400 MHz, and moves the
-* figure by under 0.1 uV against 50 ps.
+* figure by under 1 uV against 50 ps at tt and ss_hot (doc/ci_time.md).
 tran 200p 3u 0 200p
 let window = (time ge 2.9u) & (time le 3.0u)
 let diff_mv = 1000 * vecmax(abs(v(outp) - v(outn)) * window)

@@ -258,22 +258,6 @@ def trimmed_code(setup):
     return code, found
 
 
-def differential_transient(setup, code, source, stop, step, name, narrow=True):
-    """v(outp,outn) over a transient with the given source lines, saving the outputs only."""
-    control = f"""
-.control
-set num_threads=1
-save v(outp) v(outn)
-tran {step:g} {stop:g} 0 {step:g}
-wrdata {name}.dat v(outp)-v(outn)
-.endc
-.end
-"""
-    setup.run(circuit(setup, code, narrow, source=source) + control, name)
-    time, (vout,) = measure.read_wrdata(setup.workdir / f"{name}.dat", 1)
-    return time, vout
-
-
 def sine_legs(tones, ac=False):
     """Differential sources for (frequency, open-circuit peak volts) tones, two per leg at most.
 
