@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reading it against the specification, again
 after the first transistor-level cut, a third time on the drawn and signed-off filter (rows
-R3-1 to R3-13), and a fourth time on the core redrawn for gate resistance (rows R4-1 to R4-9). Each row keeps the failing case, its severity, the fix (or the reason for none)
+R3-1 to R3-13), and a fourth time on the core redrawn for gate resistance (rows R4-1 to R4-10). Each row keeps the failing case, its severity, the fix (or the reason for none)
 and what covers it now. "Not covered yet" means that no bench or run of the
 project shows the case today.
 
@@ -383,3 +383,8 @@ project shows the case today.
        adds. Today's ``.ci/run`` takes 42.4 core-minutes and 23.2 minutes pinned to two
        cores (``doc/ci_time.md``).
      - CPU time printed by ``.ci/run``; the run pinned to two cores in ``doc/ci_time.md``
+   * - R4-10
+     - The datasheet had the code found again every 10 K and never after a supply change.
+     - Risks centre in use
+     - Found again after any change of temperature or supply.
+     - Datasheet, "Trim"

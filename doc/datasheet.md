@@ -130,11 +130,13 @@ The trim law is close to geometric (each code adds about 3% to the centre), so a
 peak lies at f with code n will be close to the target at n + log(401.5 MHz / f) / log(1.03).
 This is the search that every bench runs on the transistors (`danaif/trim.py`).
 
-Note that the centre at a fixed code moves strongly with temperature. At code 17 it is
-443.3 MHz at ss_cold and 340.0 MHz at ss_hot (`doc/trimsweep.md`), about -0.8 MHz per kelvin
-near 401.5 MHz. A part trimmed at one temperature can leave the 2% window after 10 K or less, so
-the code must be found again whenever the temperature has moved that far, for example at each
-power-up and periodically in operation.
+The centre at a fixed code moves strongly with temperature. At code 17 it is 443.3 MHz at
+ss_cold and 340.0 MHz at ss_hot (`doc/trimsweep.md`), about -0.8 MHz per kelvin near 401.5 MHz.
+The supply moves it too, by up to 3.53 MHz for a 100 mV step (the pushing row of the results
+table). A trimmed code may already sit 1.70% from 401.5 MHz, only 1.2 MHz inside the 2% window,
+so a change of about 1.5 K or of less than 100 mV of supply can take a part out of the window.
+Find the code again whenever the temperature or the supply has moved: at each power-up and
+periodically in operation.
 
 ### Modes
 
